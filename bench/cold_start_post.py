@@ -1,0 +1,104 @@
+#!/usr/bin/env python3
+"""Figures of a cold start, read from the waveforms that bench/cold_start.sp wrote."""
+
+import os
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from measure import metrics  # noqa: E402
+from measure.waveform import WaveformError, read_wrdata, value_at, window  # noqa: E402
+
+PERIOD = 0.1
+TARGET_VOLTS = 1.3
+SIGNALS = ["v(vin)", "v(vout)", "v(vaux)", "i(vout_pin)", "i(vpgnd_pin)", "v(xdut.ready)",
+           "v(xdut.xhs.x2.gate)", "v(xdut.xls.x2.gate)"]
+
+
+def start_figures(columns):
+    time, vout, vaux = columns["time"], columns["v(vout)"], columns["v(vaux)"]
+    figures = {}
+
+    crossing = metrics.first_crossing(time, vout, TARGET_VOLTS, +1)
+    # a miss prints the end of the run, which is past every limit
+    figures["t_start_s"] = crossing if crossing is not None else float(time[-1])
+    figures["started"] = 1.0 if crossing is not None else 0.0
+
+    ready = metrics.first_crossing(time, columns["v(xdut.ready)"] - 0.5 * vaux, 0.0, +1)
+    if ready is not None:
+        figures["t_ready_s"] = ready
+        figures["vctl_ready_v"] = value_at(time, vaux, ready)
+
+    # first turn-on of each switch: the PMOS gate falls through half the rail, the NMOS gate rises through it
+    for side, name, direction in (("hs", "v(xdut.xhs.x2.gate)", -1), ("ls", "v(xdut.xls.x2.gate)", +1)):
+        first = metrics.first_crossing(time, columns[name] - 0.5 * vaux, 0.0, direction)
+        if first is not None:
+            figures[f"vctl_first_{side}_v"] = value_at(time, vaux, first)
+
+    for side, name in (("hs", "i(vout_pin)"), ("ls", "i(vpgnd_pin)")):
+        forward, reverse = metrics.split_charge(time, columns[name])
+        figures[f"reverse_start_{side}_pct"] = 100 * reverse / forward if forward > 0 else float("nan")
+    return figures
+
+
+def cycle_table(columns):
+    time = columns["time"]
+    ends = []
+    cycle = 1
+    while cycle * PERIOD <= time[-1] + 1e-9:
+        at = min(cycle * PERIOD, time[-1])
+        ends.append((cycle, value_at(time, columns["v(vout)"], at), value_at(time, columns["v(vaux)"], at)))
+        cycle += 1
+    return ends
+
+
+def settle_figures(columns, figures):
+    """Behaviour after READY: the output must not fall back, and neither switch may conduct in reverse."""
+    if "t_ready_s" not in figures:
+        raise WaveformError("READY never rose, so the phase after it cannot be measured")
+    time = columns["time"]
+    first = int(figures["t_ready_s"] / PERIOD) + 1
+    last = int(time[-1] / PERIOD + 1e-9)
+    if last - first < 2:
+        raise WaveformError("the run ends too soon after READY")
+    fallback, previous_peak = 0.0, None
+    worst = {"hs": 0.0, "ls": 0.0}
+    for cycle in range(first, last):
+        cut = window(columns, cycle * PERIOD, (cycle + 1) * PERIOD)
+        end = cut["v(vout)"][-1]
+        if previous_peak is not None:
+            fallback = max(fallback, previous_peak - end)
+        previous_peak = end if previous_peak is None else max(previous_peak, end)
+        for side, name in (("hs", "i(vout_pin)"), ("ls", "i(vpgnd_pin)")):
+            forward, reverse = metrics.split_charge(cut["time"], cut[name])
+            if forward > 0:
+                worst[side] = max(worst[side], 100 * reverse / forward)
+    figures["vout_fallback_mv"] = 1e3 * fallback
+    figures["reverse_after_ready_hs_pct"] = worst["hs"]
+    figures["reverse_after_ready_ls_pct"] = worst["ls"]
+    figures["vaux_end_v"] = float(columns["v(vaux)"][-1])
+    figures["vout_end_v"] = float(columns["v(vout)"][-1])
+
+
+def main():
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    settle = float(os.environ.get("SIGNOFF_SETTLE", "0") or 0) > 0.5
+    try:
+        columns = read_wrdata(folder / "cold.txt", SIGNALS)
+        figures = start_figures(columns)
+        if settle:
+            settle_figures(columns, figures)
+        table = cycle_table(columns)
+    except WaveformError as error:
+        print(f"cold_start: {error}", file=sys.stderr)
+        return 1
+    for cycle, vout, vaux in table:
+        print(f"cycle {cycle:2d}: vout {vout:.4f} V, vaux {vaux:.4f} V")
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,297 @@
+#!/usr/bin/env python3
+"""Steady-state run of the whole rectifier at one corner, measured over its last two cycles.
+
+Until the Verilog-A model exists, the output capacitors are precharged from the closed-form charge
+balance of the doubler, and the pump capacitors from a short run of the pump alone under that waveform.
+"""
+
+import os
+import re
+import resource
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from measure import metrics  # noqa: E402
+from measure.waveform import WaveformError, read_wrdata, value_at, window  # noqa: E402
+
+ROOT = Path(__file__).resolve().parent.parent
+
+# board and harvester
+SOURCE_OHMS = 40.0
+COIL_HENRY = 1e-3
+OUTPUT_FARAD = 47e-6
+LOAD_OHMS = 40e3
+PUMP_FARAD = 220e-9
+RESERVOIR_FARAD = 470e-9
+
+# closed-form precharge: switch resistance and threshold at their design centres
+SWITCH_OHMS = 75.0
+THRESHOLD_VOLTS = 0.010
+
+CYCLES = 10
+MEASURED = 2
+PUMP_CYCLES = 40
+
+# inner nets of the drawn core, as named in the schematics
+GATE_HS = "xdut.xhs.x2.gate"
+GATE_LS = "xdut.xls.x2.gate"
+READY = "xdut.ready"
+
+SAVED = ["v(vin)", "v(vmid)", "v(vout)", "v(vaux)", "v(p1)", "v(p2)", "v(p3)",
+         "i(vcoil_pin)", "i(vout_pin)", "i(vpgnd_pin)", "i(vctl_pin)", f"v({GATE_HS})", f"v({GATE_LS})"]
+
+
+CPU_SECONDS = {}
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+def doubler_balance(peak, frequency):
+    """Output voltage at which each half of the doubler replaces exactly the charge that the load draws."""
+    phase = numpy.linspace(0, 2 * numpy.pi, 20001)
+    resistance = SOURCE_OHMS + SWITCH_OHMS
+
+    def surplus(output):
+        drive = numpy.clip(peak * numpy.sin(phase) - output / 2 - THRESHOLD_VOLTS, 0, None) / resistance
+        delivered = numpy.trapezoid(drive, phase) / (2 * numpy.pi * frequency)
+        return delivered - output / LOAD_OHMS / frequency
+
+    low, high = 0.0, 2 * peak
+    for _ in range(60):
+        middle = (low + high) / 2
+        low, high = (middle, high) if surplus(middle) > 0 else (low, middle)
+    return (low + high) / 2
+
+
+def coil_node(peak, frequency, output, points):
+    """The coil pin of the doubler over one cycle: a sine about the midpoint, held near each rail by its switch."""
+    time = numpy.linspace(0, 1 / frequency, points, endpoint=False)
+    emf = peak * numpy.sin(2 * numpy.pi * frequency * time)
+    resistance = SOURCE_OHMS + SWITCH_OHMS
+    high = numpy.clip(emf - output / 2 - THRESHOLD_VOLTS, 0, None) / resistance
+    low = numpy.clip(-emf - output / 2 - THRESHOLD_VOLTS, 0, None) / resistance
+    node = output / 2 + emf - SOURCE_OHMS * (high - low)
+    return time, node
+
+
+def run_ngspice(deck, name, folder):
+    path = folder / f"{name}.sp"
+    path.write_text(deck)
+    log = folder / f"{name}.log"
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    with open(log, "w") as stream:
+        done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, stdout=stream, stderr=subprocess.STDOUT)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    CPU_SECONDS[name] = (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
+    text = log.read_text(errors="replace")
+    bad = [line for line in text.splitlines()
+           if re.search(r"^\s*(Error|ERROR|Fatal)\b|Timestep too small|simulation\(s\) aborted|no such vector", line)]
+    if done.returncode != 0 or bad:
+        raise SimulationError(f"ngspice failed in {log}: {bad[0] if bad else f'exit code {done.returncode}'}")
+    return text
+
+
+def load_current(header, netlist, vdd, output, rail, folder):
+    """Current from the auxiliary rail into the idle IP (both switches open), read from an operating point."""
+    deck = f"""* idle load of the auxiliary rail
+.include {header}
+.include {netlist}
+.include {ROOT}/spice/icerect.spice
+vrail vaux 0 {rail:.6f}
+vout vout 0 {output:.6f}
+vin vin 0 {output / 2:.6f}
+vctl_pin vaux vctl 0
+vpgnd_pin 0 pgnd 0
+cp1 vin p1 {PUMP_FARAD}
+cp2 p2 0 {PUMP_FARAD}
+cp3 vin p3 {PUMP_FARAD}
+xdut vin vout 0 pgnd vaux vctl p1 p2 p3 icerect
+.control
+tran 1u 20m
+let rail_na = -1e9 * mean(i(vrail))
+let ctl_na = 1e9 * mean(i(vctl_pin))
+print rail_na ctl_na
+.endc
+.end
+"""
+    text = run_ngspice(deck, "load", folder)
+    found = dict(re.findall(r"^(rail_na|ctl_na)\s*=\s*(\S+)", text, re.M))
+    if "rail_na" not in found:
+        raise SimulationError("the idle load run printed no rail current")
+    return float(found["rail_na"]) * 1e-9
+
+
+def pump_precharge(header, netlist, vdd, frequency, output, load, folder):
+    """Pump capacitor and reservoir voltages after a run of the pump alone under the doubler's coil node."""
+    time, node = coil_node(vdd, frequency, output, 400)
+    period = 1 / frequency
+    points = " ".join(f"{t:.9g} {v:.6f}" for t, v in zip(time, node))
+    resistor = max(output, 1.0) / max(load, 1e-9)
+    deck = f"""* pump settling under the doubler waveform
+.include {header}
+.include {netlist}
+vin drive 0 pwl({points} {period:.9g} {node[0]:.6f}) r=0
+rsource drive vin 1
+cp1 vin p1 {PUMP_FARAD}
+cp2 p2 0 {PUMP_FARAD}
+cp3 vin p3 {PUMP_FARAD}
+cres vaux 0 {RESERVOIR_FARAD}
+rload vaux 0 {resistor:.6g}
+xpump vin p1 p2 p3 vaux 0 pump
+.ic v(vaux)={2 * output - 1.0:.4f} v(p2)={output - 0.5:.4f}
+.tran {period / 2000:.6g} {PUMP_CYCLES * period:.6g} uic
+.control
+set wr_singlescale
+set wr_vecnames
+option numdgt=9
+run
+wrdata pump.txt v(vin) v(p1) v(p2) v(p3) v(vaux)
+.endc
+.end
+"""
+    run_ngspice(deck, "pump", folder)
+    columns = read_wrdata(folder / "pump.txt", ["v(vin)", "v(p1)", "v(p2)", "v(p3)", "v(vaux)"])
+    end = PUMP_CYCLES * period
+    at = {name: value_at(columns["time"], columns[name], end) for name in columns if name != "time"}
+    return {"p1": at["v(p1)"] - at["v(vin)"], "p2": at["v(p2)"], "p3": at["v(p3)"] - at["v(vin)"], "vaux": at["v(vaux)"]}
+
+
+def steady_deck(header, netlist, vdd, frequency, output, pump):
+    period = 1 / frequency
+    middle = output / 2
+    saved = " ".join(SAVED)
+    return f"""* icerect steady state, {CYCLES} cycles at {frequency:g} Hz
+.include {header}
+.include {netlist}
+.include {ROOT}/spice/icerect.spice
+
+* harvester
+vemf emf vmid sin(0 {vdd} {frequency})
+rsource emf coil_r {SOURCE_OHMS}
+lcoil coil_r coil {COIL_HENRY}
+vcoil_pin coil vin 0
+
+* board
+cupper vout vmid {OUTPUT_FARAD}
+clower vmid 0 {OUTPUT_FARAD}
+rload vout 0 {LOAD_OHMS}
+cres vaux 0 {RESERVOIR_FARAD}
+cp1 vin p1 {PUMP_FARAD}
+cp2 p2 0 {PUMP_FARAD}
+cp3 vin p3 {PUMP_FARAD}
+
+* pin ammeters, positive in each switch's forward direction
+vout_pin vout_ip vout 0
+vpgnd_pin 0 pgnd_ip 0
+vctl_pin vaux vctl_ip 0
+
+xdut vin vout_ip 0 pgnd_ip vaux vctl_ip p1 p2 p3 icerect
+
+.ic v(vout)={output:.5f} v(vmid)={middle:.5f} v(vin)={middle:.5f} v(vaux)={pump['vaux']:.5f}
++ v(p1)={middle + pump['p1']:.5f} v(p2)={pump['p2']:.5f} v(p3)={middle + pump['p3']:.5f}
+
+.control
+set wr_singlescale
+set wr_vecnames
+option numdgt=9
+save {saved}
+tran 2u {CYCLES * period:.6g} 0 20u
+wrdata steady.txt {saved}
+.endc
+.end
+"""
+
+
+def measure_run(columns, frequency):
+    period = 1 / frequency
+    stop = CYCLES * period
+    start = stop - MEASURED * period
+    cut = window(columns, start, stop)
+    time = cut["time"]
+
+    coil = (cut["v(vin)"] - cut["v(vmid)"]) * cut["i(vcoil_pin)"]
+    input_energy = metrics.integral(time, coil)
+    load_energy = metrics.integral(time, cut["v(vout)"] ** 2 / LOAD_OHMS)
+    stored = 0.0
+    for farad, volts in (
+        (OUTPUT_FARAD, cut["v(vout)"] - cut["v(vmid)"]),
+        (OUTPUT_FARAD, cut["v(vmid)"]),
+        (RESERVOIR_FARAD, cut["v(vaux)"]),
+        (PUMP_FARAD, cut["v(p1)"] - cut["v(vin)"]),
+        (PUMP_FARAD, cut["v(p2)"]),
+        (PUMP_FARAD, cut["v(p3)"] - cut["v(vin)"]),
+    ):
+        stored += metrics.capacitor_energy_change(farad, volts[0], volts[-1])
+
+    rail = cut["v(vaux)"]
+    figures = {
+        "pce_pct": metrics.efficiency_pct(input_energy, load_energy, stored),
+        "vout_mean_v": metrics.mean(time, cut["v(vout)"]),
+        "reverse_hs_pct": metrics.reverse_share_pct(time, cut["i(vout_pin)"], period),
+        "reverse_ls_pct": metrics.reverse_share_pct(time, cut["i(vpgnd_pin)"], period),
+        "iq_na": 1e9 * metrics.mean(time, cut["i(vctl_pin)"]),
+        "vaux_mean_v": metrics.mean(time, rail),
+        "vaux_max_v": float(numpy.max(rail)),
+        "vaux_drift_mv": 1e3 * abs(value_at(time, rail, stop) - value_at(time, rail, start)),
+        "stored_uj": 1e6 * stored,
+    }
+    figures["vaux_headroom_v"] = figures["vaux_mean_v"] - figures["vout_mean_v"]
+    high = figures["vaux_mean_v"]
+    figures["transitions_hs"] = metrics.transitions_per_cycle(time, cut[f"v({GATE_HS})"], 0.2 * high, 0.8 * high, period)
+    figures["transitions_ls"] = metrics.transitions_per_cycle(time, cut[f"v({GATE_LS})"], 0.2 * high, 0.8 * high, period)
+    return figures
+
+
+def run_steady(header, netlist, vdd, frequency, folder, tag):
+    output = doubler_balance(vdd, frequency)
+    guess_rail = min(2 * output - 1.0, 3.2)
+    load = load_current(header, netlist, vdd, output, guess_rail, folder)
+    pump = pump_precharge(header, netlist, vdd, frequency, output, load, folder)
+    run_ngspice(steady_deck(header, netlist, vdd, frequency, output, pump), f"steady_{tag}", folder)
+    columns = read_wrdata(folder / "steady.txt", SAVED)
+    (folder / "steady.txt").rename(folder / f"steady_{tag}.txt")
+    figures = measure_run(columns, frequency)
+    figures["precharge_vout_v"] = output
+    figures["precharge_vaux_v"] = pump["vaux"]
+    figures["load_na"] = 1e9 * load
+    figures["cpu_s"] = CPU_SECONDS[f"steady_{tag}"]
+    return figures
+
+
+def main():
+    try:
+        header = os.environ["SIGNOFF_HEADER"]
+        netlist = os.environ["SIGNOFF_NETLIST"]
+        vdd = float(os.environ["SIGNOFF_VDD"])
+        folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    except (KeyError, ValueError) as error:
+        print(f"steady: missing or bad setting {error}", file=sys.stderr)
+        return 2
+
+    try:
+        figures = run_steady(header, netlist, vdd, 10.0, folder, "10hz")
+        # the clamp must also hold at the top of the harvester band, where the pump droops least
+        if vdd >= 1.1 - 1e-9:
+            fast = run_steady(header, netlist, vdd, 50.0, folder, "50hz")
+            print(f"vaux_max_50hz_v = {fast['vaux_max_v']:.6g}")
+            print(f"vaux_drift_50hz_mv = {fast['vaux_drift_mv']:.6g}")
+            figures["vaux_max_v"] = max(figures["vaux_max_v"], fast["vaux_max_v"])
+    except (SimulationError, WaveformError) as error:
+        print(f"steady: {error}", file=sys.stderr)
+        return 1
+
+    print("precharge: closed-form doubler balance and a pump-only settling run; pce_error_pp needs the model")
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,98 @@
+Design review
+=============
+
+The plan was broken by hand arithmetic before any circuit existed. Each finding below names the case that
+failed, how much it matters, what the design does about it, and the bench or run that shows the fix. A finding
+whose run has not been made says so.
+
+Plan review
+-----------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 12 26 22
+
+   * - Tag
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R1
+     - Cold start at ss, 0 C, 0.9 V peak. The body diodes lift VOUT to only 0.2 to 0.3 V, the pump needs about
+       seven cycles to reach 1.3 V, and a high side that waits for VAUX at VOUT + 0.5 V passes 1.3 V only
+       after about 1.3 s.
+     - blocks the cold-start row
+     - The start is budgeted in cycles (pump 7, low side 1, high side 1). The bias, READY and COMP_2 work from
+       VCTL = 1.0 V. COMP_1 is folded, so it works with its input up to VCTL + 0.2 V. The pump diodes are four
+       units each.
+     - ``cold_start`` prints VOUT and VAUX at every cycle end, the rail at which each switch first turns on,
+       and t_start_s. It runs up to 2 s and stops at the 1.3 V crossing. The ff, 70 C run at 0.9 V has not
+       been made.
+   * - R2
+     - Start with VAUX between 0.4 and 1.4 V. The drivers reach full levels before the comparators have any
+       bias, so a PMOS gate left low or an NMOS gate left high discharges a capacitor into the coil.
+     - costs margin, can block the start
+     - READY rises once the bias current passes half its value, and EN holds both switches off until then.
+       A comparator with no bias current gives a low output.
+     - ``holdoff`` (rows holdoff_p and holdoff_n at ss and ff) forces both comparator outputs on by .ic and
+       also runs with IB open, over VOUT 0 to 1.2 V and VCTL 0.6 to 2.2 V. ``cold_start`` prints the reverse
+       charge of each switch during the start.
+   * - R3
+     - Threshold rows at ss, 0 C with 30 samples. A budget of 10 mV centre, 4 mV shift, 2 mV lag and 2 mV
+       sigma leaves 2 sigma, so a sample below zero has even odds.
+     - blocks the threshold rows
+     - The measured threshold, lag included, is budgeted at a 10 mV centre, 3 mV systematic shift and 1.5 mV
+       sigma at every corner.
+     - threshold_hs and threshold_ls with 30 samples at tt, ss and ff in CI. The 300-sample runs at ss and
+       ff have not been made.
+   * - R4
+     - COMP_2 at turn-off with its inputs at 0 and -10 mV. A PMOS pair with its well at its sources, on an
+       NMOS mirror, gets almost no V_SD at a ground-level input and falls into triode.
+     - blocks threshold_ls
+     - The COMP_2 pair sits in an n-well tied to VCTL, and the body effect gives it about 0.4 V of V_SD.
+     - ``comp_p_op`` prints the least V_SD of the pair at INN of -50, -10 and +20 mV (row comp_p_vsd, at
+       least 0.15 V at ss and ff), then threshold_ls with samples.
+   * - R5
+     - steady at ss, 0 C, 0.9 V. The pump droops by 0.17 V and VAUX sits only 0.4 V above VOUT. An amplitude
+       step to 1.1 V lifts VOUT within a cycle while VAUX lags.
+     - costs margin on the high side
+     - Four-unit Schottky diodes and a headroom budget of 0.3 V. COMP_1's folded input removes the
+       dependence on the rail.
+     - ``steady`` prints mean VAUX and VOUT (row vaux_headroom, at least 0.3 V at every corner). The
+       amplitude step at ss has not been run.
+   * - R6
+     - Any steady run. The pump's slowest mode keeps 35 to 43% of a VAUX precharge error through the
+       measured cycles, and vaux_max_v reads 20 to 40 mV off near the 3.3 V limit.
+     - costs margin on aux_max
+     - ``steady`` precharges P1, P2, P3 and VAUX from a settled run of the pump alone under the closed-form
+       coil waveform, counts the energy change of every external capacitor in PCE, and prints the VAUX
+       drift over the measured cycles.
+     - Row vaux_drift (at most 10 mV). The run with the pump precharge offset by +0.2 V and -0.2 V at ff,
+       1.1 V has not been made.
+   * - R7
+     - bias_start with the reference copy started by .ic on the same ramping supply. A bias whose start-up
+       leg never injects gives leakage over leakage, a ratio near 1, and passes.
+     - voids the start-up evidence
+     - The reference copy has its own supply at the final VCTL. The device under test sees the pump's ramp
+       and a fast edge. The ratio is not printed when the reference current is below half its hand value.
+     - ``bias_start`` at tt, ss and ff on both ramps, and the planted fault
+       tests/faults/bias_no_startup.patch, which disconnects the start-up leg and must fail the row.
+   * - R8
+     - Each turn-off at tt. The switch opens at about 130 uA, the open-circuit V_AK then exceeds the
+       threshold and the switch closes again, so the loop chatters for 0.2 to 0.7 ms.
+     - minor
+     - The chatter is paid for from the drivers' share of the loss budget. It moves no reverse charge.
+     - ``steady`` prints the gate transitions of each switch per cycle at every corner.
+   * - R9
+     - PCE at tt with 100 Ohm switches. The conduction loss is 4.6%, above its 4% budget.
+     - minor
+     - R_on is held to 50 to 80 Ohm at typical and 50 to 100 Ohm at ss and ff.
+     - ``ron`` prints R_on of each switch at 0.4 mA (rows ron_hs, ron_ls, ron_hs_tt, ron_ls_tt), and
+       ``steady`` prints PCE.
+   * - R10
+     - The analog configuration of the drawn core holds threshold_hs, whose bench also holds the bias, which
+       is never drawn, so it reports a missing layout for ever.
+     - blocks the analog configuration
+     - The threshold decks include the bias netlist as a plain subcircuit, which icerect.toml replaces by
+       its listed cell, and the analog configuration will list hs_diode alone.
+     - ``signoff run signoff/hs_diode.toml`` once the core is drawn (not built yet).
