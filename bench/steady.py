@@ -114,7 +114,7 @@ cp2 p2 0 {PUMP_FARAD}
 cp3 vin p3 {PUMP_FARAD}
 xdut vin vout 0 pgnd vaux vctl p1 p2 p3 icerect
 .control
-tran 1u 20m
+tran 10u 20m
 let rail_na = -1e9 * mean(i(vrail))
 let ctl_na = 1e9 * mean(i(vctl_pin))
 print rail_na ctl_na

@@ -1,0 +1,39 @@
+comp_p_op: COMP_2 input pair headroom near turn-off
+
+.include ../spice/ls_diode.spice
+.include ../build/xschem/bias.spice
+
+.param vaux_steady={3.7*vdd-1.3}
+
+* rails and bias
+vrail rail 0 pwl(0 0 100u {vaux_steady})
+rvaux rail vaux 10
+rvctl rail vctl 10
+xbias vctl 0 vctl ib2 ready bias
+
+* cathode stepped through -50, -10 and +20 mV, 1 ms each
+vpgnd pgnd_source 0 0
+rpgnd pgnd_source pgnd 0.5
+vin in_source 0 pwl(0 0 100u -0.05 1m -0.05 1.01m -0.01 2m -0.01 2.01m 0.02 3m 0.02)
+rin in_source vin 1
+
+xdut vin pgnd vaux vctl 0 ib2 ready ls_diode
+
+.control
+tran 5u 3m 0 10u uic
+let least = 10
+foreach moment 0.95m 1.95m 2.95m
+  meas tran tail find v(xdut.x1.tail) at=$moment
+  meas tran stage find v(xdut.x1.stage) at=$moment
+  meas tran mirror find v(xdut.x1.mirror) at=$moment
+  if tail - stage lt least
+    let least = tail - stage
+  end
+  if tail - mirror lt least
+    let least = tail - mirror
+  end
+end
+echo "vsd_min_v = $&least"
+.endc
+
+.end

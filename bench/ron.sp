@@ -1,0 +1,40 @@
+ron: switch on-resistance at 0.4 mA, comparator, bias and driver running
+
+.include ../spice/hs_diode.spice
+.include ../spice/ls_diode.spice
+.include ../build/xschem/bias.spice
+
+.param vout_level={1.85*vdd}
+.param vaux_steady={3.7*vdd-1.3}
+
+* rails and bias
+vrail rail 0 pwl(0 0 100u {vaux_steady})
+rvaux rail vaux 10
+rvctl rail vctl 10
+xbias vctl 0 ib1 ib2 ready bias
+
+* high side: 0.4 mA pushed into the anode, cathode held at the output level
+vout out_source 0 pwl(0 0 100u {vout_level})
+rout out_source vout 1
+ihs 0 vin_hs 0.4m
+xhs vin_hs vout vaux vctl 0 ib1 ready hs_diode
+
+* low side: 0.4 mA pulled out of the cathode, anode held at ground
+vpgnd pgnd_source 0 0
+rpgnd pgnd_source pgnd 1
+ils vin_ls 0 0.4m
+xls vin_ls pgnd vaux vctl 0 ib2 ready ls_diode
+
+.control
+tran 5u 1.5m uic
+let drop_hs = v(vin_hs) - v(vout)
+let drop_ls = v(pgnd) - v(vin_ls)
+meas tran vak_hs avg drop_hs from=1.2m to=1.5m
+meas tran vak_ls avg drop_ls from=1.2m to=1.5m
+let ron_hs = vak_hs / 0.4m
+let ron_ls = vak_ls / 0.4m
+echo "ron_hs_ohm = $&ron_hs"
+echo "ron_ls_ohm = $&ron_ls"
+.endc
+
+.end

@@ -1,0 +1,49 @@
+threshold_hs: COMP_1 turn-off threshold, anode minus cathode, at two rails
+
+.include ../spice/hs_diode.spice
+.include ../build/xschem/bias.spice
+
+.param vout_level={1.85*vdd}
+.param vaux_steady={3.7*vdd-1.3}
+.param steady=0
+.param rail={steady ? vaux_steady : vout_level+0.3}
+.param vak_start={vout_level+0.04}
+.param vak_stop={vout_level-0.02}
+
+* rails and bias
+vrail rail 0 pwl(0 0 100u {rail})
+rvaux rail vaux 10
+rvctl rail vctl 10
+xbias vctl 0 ib1 vctl ready bias
+
+* output held at its operating level, anode ramped down at 15 mV/ms
+vout out_source 0 pwl(0 0 100u {vout_level})
+rout out_source vout 0.5
+vin in_source 0 pwl(0 0 100u {vak_start} 1m {vak_start} 5m {vak_stop})
+rin in_source vin 1
+
+xdut vin vout vaux vctl 0 ib1 ready hs_diode
+
+.control
+set rails = ( low steady )
+let case = 0
+foreach rail $rails
+  alterparam steady = $&case
+  reset
+  tran 2u 5m 0 8u uic
+  let crossing = -1
+  let half = 0.5 * v(vaux)[length(time) - 1]
+  meas tran crossing when v(xdut.x2.gate)=$&half rise=1 from=1m
+  if crossing > 0
+    let anode_cathode = v(vin) - v(vout)
+    meas tran vak find anode_cathode at=$&crossing
+    let threshold = 1000 * vak
+    echo "threshold_mv = $&threshold"
+  else
+    echo "no turn-off in the $rail rail case"
+  end
+  let case = case + 1
+end
+.endc
+
+.end

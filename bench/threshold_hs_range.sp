@@ -1,0 +1,53 @@
+threshold_hs_range: COMP_1 turn-off threshold with the input above its own rail
+
+.include ../spice/hs_diode.spice
+.include ../build/xschem/bias.spice
+
+.param rail=1.2
+.param above=0.2
+.param vout_level={rail+above}
+.param vak_start={vout_level+0.04}
+.param vak_stop={vout_level-0.02}
+
+* rails and bias
+vrail rail_source 0 pwl(0 0 100u {rail})
+rvaux rail_source vaux 10
+rvctl rail_source vctl 10
+xbias vctl 0 ib1 vctl ready bias
+
+* output above the rail, anode ramped down at 15 mV/ms
+vout out_source 0 pwl(0 0 100u {vout_level})
+rout out_source vout 0.5
+vin in_source 0 pwl(0 0 100u {vak_start} 1m {vak_start} 5m {vak_stop})
+rin in_source vin 1
+
+xdut vin vout vaux vctl 0 ib1 ready hs_diode
+
+.control
+set names = ( threshold_low_mv threshold_high_mv )
+set currents = ( reverse_low_ua reverse_high_ua )
+set offsets = ( 0.2 0.8 )
+let case = 1
+foreach name $names
+  alterparam above = $offsets[$&case]
+  reset
+  tran 2u 5m 0 8u uic
+  let crossing = -1
+  let half = 0.5 * v(vaux)[length(time) - 1]
+  meas tran crossing when v(xdut.x2.gate)=$&half rise=1 from=1m
+  if crossing > 0
+    let anode_cathode = v(vin) - v(vout)
+    meas tran vak find anode_cathode at=$&crossing
+    let threshold = 1000 * vak
+    echo "$name = $&threshold"
+  else
+    echo "no turn-off with the output $offsets[$&case] V above the rail"
+  end
+  let reverse = 1e6 * (v(vin) - v(in_source)) / 1
+  let reverse_end = reverse[length(reverse) - 1]
+  echo "$currents[$&case] = $&reverse_end"
+  let case = case + 1
+end
+.endc
+
+.end
