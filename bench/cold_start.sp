@@ -35,7 +35,7 @@ save v(vin) v(vout) v(vaux) i(vout_pin) i(vpgnd_pin) v(xdut.ready) v(xdut.xhs.x2
 if settle < 0.5
   stop when v(vout) > 1.3
 end
-tran 5u 2 0 50u uic
+tran 5u 2 0 10u uic
 wrdata cold.txt v(vin) v(vout) v(vaux) i(vout_pin) i(vpgnd_pin) v(xdut.ready) v(xdut.xhs.x2.gate) v(xdut.xls.x2.gate)
 .endc
 .end

@@ -3,7 +3,8 @@ comp_p_op: COMP_2 input pair headroom near turn-off
 .include ../spice/ls_diode.spice
 .include ../build/xschem/bias.spice
 
-.param vaux_steady={3.7*vdd-1.3}
+* settled rail of the steady runs on the schematic: 2.50 V at ss, 0.9 V; 2.89 V at tt, 1.0 V; 3.20 V at 1.1 V
+.param vaux_steady={3.5*vdd-0.65}
 
 * rails and bias
 vrail rail 0 pwl(0 0 100u {vaux_steady})

@@ -5,7 +5,8 @@ ron: switch on-resistance at 0.4 mA, comparator, bias and driver running
 .include ../build/xschem/bias.spice
 
 .param vout_level={1.85*vdd}
-.param vaux_steady={3.7*vdd-1.3}
+* settled rail of the steady runs on the schematic: 2.50 V at ss, 0.9 V; 2.89 V at tt, 1.0 V; 3.20 V at 1.1 V
+.param vaux_steady={3.5*vdd-0.65}
 
 * rails and bias
 vrail rail 0 pwl(0 0 100u {vaux_steady})
@@ -14,7 +15,7 @@ rvctl rail vctl 10
 xbias vctl 0 ib1 ib2 ready bias
 
 * high side: 0.4 mA pushed into the anode, cathode held at the output level
-vout out_source 0 pwl(0 0 100u {vout_level})
+vout out_source 0 pwl(0 0 100u 0 200u {vout_level})
 rout out_source vout 1
 ihs 0 vin_hs 0.4m
 xhs vin_hs vout vaux vctl 0 ib1 ready hs_diode

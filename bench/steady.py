@@ -34,6 +34,7 @@ SWITCH_OHMS = 75.0
 THRESHOLD_VOLTS = 0.010
 
 CYCLES = 10
+MAXIMUM_STEPS = (10e-6, 7e-6, 5e-6)
 MEASURED = 2
 PUMP_CYCLES = 40
 
@@ -104,9 +105,9 @@ def load_current(header, netlist, vdd, output, rail, folder):
 .include {header}
 .include {netlist}
 .include {ROOT}/spice/icerect.spice
-vrail vaux 0 {rail:.6f}
-vout vout 0 {output:.6f}
-vin vin 0 {output / 2:.6f}
+vrail vaux 0 pwl(0 0 100u {rail:.6f})
+vout vout 0 pwl(0 0 100u 0 200u {output:.6f})
+vin vin 0 pwl(0 0 100u 0 200u {output / 2:.6f})
 vctl_pin vaux vctl 0
 vpgnd_pin 0 pgnd 0
 cp1 vin p1 {PUMP_FARAD}
@@ -114,10 +115,17 @@ cp2 p2 0 {PUMP_FARAD}
 cp3 vin p3 {PUMP_FARAD}
 xdut vin vout 0 pgnd vaux vctl p1 p2 p3 icerect
 .control
-tran 10u 20m
-let rail_na = -1e9 * mean(i(vrail))
-let ctl_na = 1e9 * mean(i(vctl_pin))
+* from zero with ramped rails, as the operating point of the idle IP often fails
+tran 10u 20m 0 10u uic
+* the first half charges the IP's own capacitors, so only the second is read
+meas tran rail_avg avg i(vrail) from=10m to=20m
+meas tran ctl_avg avg i(vctl_pin) from=10m to=20m
+let rail_na = -1e9 * rail_avg
+let ctl_na = 1e9 * ctl_avg
 print rail_na ctl_na
+set wr_singlescale
+set wr_vecnames
+wrdata state.txt all
 .endc
 .end
 """
@@ -125,15 +133,37 @@ print rail_na ctl_na
     found = dict(re.findall(r"^(rail_na|ctl_na)\s*=\s*(\S+)", text, re.M))
     if "rail_na" not in found:
         raise SimulationError("the idle load run printed no rail current")
-    return float(found["rail_na"]) * 1e-9
+    return float(found["rail_na"]) * 1e-9, idle_state(folder / "state.txt")
 
 
-def pump_precharge(header, netlist, vdd, frequency, output, load, folder):
+def idle_state(path):
+    """The IP's own nodes at the end of the idle run, as .nodeset lines that lead the operating point there."""
+    try:
+        names = path.read_text().split("\n", 1)[0].split()
+    except OSError as error:
+        raise SimulationError(f"the idle run left no state: {error}") from None
+    columns = read_wrdata(path, [name for name in names if name != "time"])
+    inner = [name for name in names if name.startswith("xdut.") and "#" not in name]
+    if not inner:
+        raise SimulationError("the idle run holds no node of the IP")
+    return [(name, float(columns[name][-1])) for name in inner]
+
+
+def node_card(card, values):
+    lines = []
+    for start in range(0, len(values), 6):
+        words = " ".join(f"v({name})={value:.6g}" for name, value in values[start:start + 6])
+        lines.append((f"{card} " if start == 0 else "+ ") + words)
+    return "\n".join(lines)
+
+
+def pump_precharge(header, netlist, vdd, frequency, output, load, rail, folder):
     """Pump capacitor and reservoir voltages after a run of the pump alone under the doubler's coil node."""
     time, node = coil_node(vdd, frequency, output, 400)
     period = 1 / frequency
     points = " ".join(f"{t:.9g} {v:.6f}" for t, v in zip(time, node))
-    resistor = max(output, 1.0) / max(load, 1e-9)
+    # the idle load as a resistor at the rail where it was measured
+    resistor = max(rail, 0.5) / max(load, 1e-9)
     deck = f"""* pump settling under the doubler waveform
 .include {header}
 .include {netlist}
@@ -163,10 +193,12 @@ wrdata pump.txt v(vin) v(p1) v(p2) v(p3) v(vaux)
     return {"p1": at["v(p1)"] - at["v(vin)"], "p2": at["v(p2)"], "p3": at["v(p3)"] - at["v(vin)"], "vaux": at["v(vaux)"]}
 
 
-def steady_deck(header, netlist, vdd, frequency, output, pump):
+def steady_deck(header, netlist, vdd, frequency, output, pump, state, step, cold):
     period = 1 / frequency
     middle = output / 2
     saved = " ".join(SAVED)
+    # either the idle state guides the operating point, or, where that fails, it is the initial state itself
+    start = node_card(".ic", state) if cold else node_card(".nodeset", state)
     return f"""* icerect steady state, {CYCLES} cycles at {frequency:g} Hz
 .include {header}
 .include {netlist}
@@ -194,6 +226,7 @@ vctl_pin vaux vctl_ip 0
 
 xdut vin vout_ip 0 pgnd_ip vaux vctl_ip p1 p2 p3 icerect
 
+{start}
 .ic v(vout)={output:.5f} v(vmid)={middle:.5f} v(vin)={middle:.5f} v(vaux)={pump['vaux']:.5f}
 + v(p1)={middle + pump['p1']:.5f} v(p2)={pump['p2']:.5f} v(p3)={middle + pump['p3']:.5f}
 
@@ -202,7 +235,7 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=9
 save {saved}
-tran 2u {CYCLES * period:.6g} 0 20u
+tran 1u {CYCLES * period:.6g} 0 {step:.3g}{' uic' if cold else ''}
 wrdata steady.txt {saved}
 .endc
 .end
@@ -251,10 +284,33 @@ def measure_run(columns, frequency):
 
 def run_steady(header, netlist, vdd, frequency, folder, tag):
     output = doubler_balance(vdd, frequency)
-    guess_rail = min(2 * output - 1.0, 3.2)
-    load = load_current(header, netlist, vdd, output, guess_rail, folder)
-    pump = pump_precharge(header, netlist, vdd, frequency, output, load, folder)
-    run_ngspice(steady_deck(header, netlist, vdd, frequency, output, pump), f"steady_{tag}", folder)
+    rail = min(2 * output - 1.0, 3.2)
+    # the load and the rail depend on each other through the clamp, so the pair is settled twice
+    for _ in range(2):
+        load, state = load_current(header, netlist, vdd, output, rail, folder)
+        pump = pump_precharge(header, netlist, vdd, frequency, output, load, rail, folder)
+        rail = pump["vaux"]
+    # ngspice can stop with a too-small time step where a switch edge commutates the coil current into a pump
+    # diode; the kit's Schottky model then fails to converge. Another maximum step moves the time points.
+    # ngspice's transient fallback for a failed operating point drops the .ic values, so such a run starts
+    # again from the idle state with uic
+    cold = False
+    for attempt, step in enumerate(MAXIMUM_STEPS, 1):
+        deck = steady_deck(header, netlist, vdd, frequency, output, pump, state, step, cold)
+        try:
+            text = run_ngspice(deck, f"steady_{tag}", folder)
+        except SimulationError as error:
+            if "Timestep too small" not in str(error) or attempt == len(MAXIMUM_STEPS):
+                raise
+            (folder / f"steady_{tag}.log").rename(folder / f"steady_{tag}_attempt{attempt}.log")
+            continue
+        if "Transient op started" not in text:
+            break
+        if cold or attempt == len(MAXIMUM_STEPS):
+            raise SimulationError(f"the operating point of steady_{tag} fell back to a transient one, which drops the precharge")
+        (folder / f"steady_{tag}.log").rename(folder / f"steady_{tag}_attempt{attempt}.log")
+        cold = True
+    print(f"attempts_{tag} = {attempt}")
     columns = read_wrdata(folder / "steady.txt", SAVED)
     (folder / "steady.txt").rename(folder / f"steady_{tag}.txt")
     figures = measure_run(columns, frequency)

@@ -16,9 +16,9 @@ rvctl rail_source vctl 10
 xbias vctl 0 ib1 vctl ready bias
 
 * output above the rail, anode ramped down at 15 mV/ms
-vout out_source 0 pwl(0 0 100u {vout_level})
+vout out_source 0 pwl(0 0 100u 0 200u {vout_level})
 rout out_source vout 0.5
-vin in_source 0 pwl(0 0 100u {vak_start} 1m {vak_start} 5m {vak_stop})
+vin in_source 0 pwl(0 0 100u 0 200u {vak_start} 1m {vak_start} 5m {vak_stop})
 rin in_source vin 1
 
 xdut vin vout vaux vctl 0 ib1 ready hs_diode
@@ -31,7 +31,7 @@ let case = 1
 foreach name $names
   alterparam above = $offsets[$&case]
   reset
-  tran 2u 5m 0 8u uic
+  tran 2u 5m 0 4u uic
   let crossing = -1
   let half = 0.5 * v(vaux)[length(time) - 1]
   meas tran crossing when v(xdut.x2.gate)=$&half rise=1 from=1m

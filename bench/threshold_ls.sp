@@ -4,7 +4,8 @@ threshold_ls: COMP_2 turn-off threshold, anode minus cathode, at two rails
 .include ../build/xschem/bias.spice
 
 .param vout_level={1.85*vdd}
-.param vaux_steady={3.7*vdd-1.3}
+* settled rail of the steady runs on the schematic: 2.50 V at ss, 0.9 V; 2.89 V at tt, 1.0 V; 3.20 V at 1.1 V
+.param vaux_steady={3.5*vdd-0.65}
 .param steady=0
 .param rail={steady ? vaux_steady : vout_level+0.3}
 
@@ -28,7 +29,7 @@ let case = 0
 foreach rail $rails
   alterparam steady = $&case
   reset
-  tran 2u 5m 0 8u uic
+  tran 2u 5m 0 4u uic
   let crossing = -1
   let half = 0.5 * v(vaux)[length(time) - 1]
   meas tran crossing when v(xdut.x2.gate)=$&half fall=1 from=1m

@@ -96,3 +96,42 @@ Plan review
      - The threshold decks include the bias netlist as a plain subcircuit, which icerect.toml replaces by
        its listed cell, and the analog configuration will list hs_diode alone.
      - ``signoff run signoff/hs_diode.toml`` once the core is drawn (not built yet).
+
+Second review
+-------------
+
+A second reading of the plan found three more cases. Each was run on the schematic at the corner that shows it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 12 26 22
+
+   * - Tag
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - S1
+     - Cold start at 1.1 V peak. After READY the low and high sides lift VOUT to about 1.9 V within a cycle,
+       while the pump has brought VAUX only to about 1.0 V. The PMOS switch, whose gate could rise only to
+       VAUX, then conducted backwards from VOUT into the coil. The run at tt, 1.1 V showed VOUT at 1.85 V,
+       VAUX at 1.03 V and 0.25 mA flowing back through the high side.
+     - blocks the start at high amplitude
+     - The high-side driver's last stage now runs from the higher of VAUX and VOUT (a cross-coupled pair in
+       switch_hs), so the gate can always reach VOUT and hold the switch off.
+     - ``cold_start`` with settle=1 at tt and ff, 1.1 V (rows start_fallback, start_reverse_hs,
+       start_reverse_ls). These runs stop in ngspice before the end, so the fix is not yet shown by them.
+   * - S2
+     - The clamp is exercised only at 10 Hz, where the loaded rail stays below 3.3 V without it. At 50 Hz the
+       pump droops five times less, and without the clamp the rail reached 3.45 V at ff, 1.1 V.
+     - device rating
+     - The clamp is a stack of seven diode-connected PMOS from VAUX to VSS.
+     - ``steady`` runs a second time at 50 Hz wherever the peak is 1.1 V and reports the higher maximum as
+       vaux_max_v (row aux_max).
+   * - S3
+     - The threshold benches held VCTL at VOUT + 0.3 V, up to 0.9 V below the real rail, so a sample whose
+       threshold moves with VCTL could pass the bench and miss in the circuit.
+     - costs margin on the threshold rows
+     - Both threshold decks run each sample at two rails, VOUT + 0.3 V and the settled rail of the steady
+       run, and every value is judged.
+     - threshold_hs and threshold_ls, 30 samples at tt, ss and ff.

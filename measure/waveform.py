@@ -52,7 +52,8 @@ def window(columns, start, stop):
 
 
 def value_at(time, values, when):
-    if when < time[0] or when > time[-1]:
+    slack = 1e-9 * max(abs(time[-1]), 1e-12)
+    if when < time[0] - slack or when > time[-1] + slack:
         raise WaveformError(f"{when:g} s is outside the run")
     return float(numpy.interp(when, time, values))
 

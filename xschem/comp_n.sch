@@ -84,31 +84,31 @@ C {lab_pin.sym} 1520 200 0 1 {name=p53 lab=VSS}
 T {2.5 nA each, long for matching} 1560 240 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 400 0 0 {name=M13 l=6u w=6u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 370 0 1 {name=p54 lab=fold_p}
-C {lab_pin.sym} -20 400 0 0 {name=p55 lab=INP}
+C {lab_pin.sym} -20 400 0 0 {name=p55 lab=inp_filtered}
 C {lab_pin.sym} 20 430 0 1 {name=p56 lab=tail}
 C {lab_pin.sym} 20 400 0 1 {name=p57 lab=VSS}
 T {unit finger: 5 on inp to 7 on inn sets 10 mV} 60 440 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 300 400 0 0 {name=M14 l=6u w=6u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 370 0 1 {name=p58 lab=fold_p}
-C {lab_pin.sym} 280 400 0 0 {name=p59 lab=INP}
+C {lab_pin.sym} 280 400 0 0 {name=p59 lab=inp_filtered}
 C {lab_pin.sym} 320 430 0 1 {name=p60 lab=tail}
 C {lab_pin.sym} 320 400 0 1 {name=p61 lab=VSS}
 T {unit finger: 5 on inp to 7 on inn sets 10 mV} 360 440 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 600 400 0 0 {name=M15 l=6u w=6u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 370 0 1 {name=p62 lab=fold_p}
-C {lab_pin.sym} 580 400 0 0 {name=p63 lab=INP}
+C {lab_pin.sym} 580 400 0 0 {name=p63 lab=inp_filtered}
 C {lab_pin.sym} 620 430 0 1 {name=p64 lab=tail}
 C {lab_pin.sym} 620 400 0 1 {name=p65 lab=VSS}
 T {unit finger: 5 on inp to 7 on inn sets 10 mV} 660 440 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 900 400 0 0 {name=M16 l=6u w=6u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 920 370 0 1 {name=p66 lab=fold_p}
-C {lab_pin.sym} 880 400 0 0 {name=p67 lab=INP}
+C {lab_pin.sym} 880 400 0 0 {name=p67 lab=inp_filtered}
 C {lab_pin.sym} 920 430 0 1 {name=p68 lab=tail}
 C {lab_pin.sym} 920 400 0 1 {name=p69 lab=VSS}
 T {unit finger: 5 on inp to 7 on inn sets 10 mV} 960 440 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1200 400 0 0 {name=M17 l=6u w=6u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 370 0 1 {name=p70 lab=fold_p}
-C {lab_pin.sym} 1180 400 0 0 {name=p71 lab=INP}
+C {lab_pin.sym} 1180 400 0 0 {name=p71 lab=inp_filtered}
 C {lab_pin.sym} 1220 430 0 1 {name=p72 lab=tail}
 C {lab_pin.sym} 1220 400 0 1 {name=p73 lab=VSS}
 T {unit finger: 5 on inp to 7 on inn sets 10 mV} 1260 440 0 0 0.2 0.2 {}
@@ -194,3 +194,20 @@ C {sg13g2_pr/cap_cmim.sym} 300 1000 0 0 {name=C4 model=cap_cmim w=12e-6 l=12e-6 
 C {lab_pin.sym} 300 970 0 0 {name=p134 lab=OUT}
 C {lab_pin.sym} 300 1030 0 0 {name=p135 lab=VSS}
 T {0.2 pF at 5 nA: about 60 us to the driver's trip point, longer than the coil's L/R, so the switch does not chatter at turn-on} 360 1040 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 0 1300 0 0 {name=R1 w=0.5e-6 l=550e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 0 1270 0 0 {name=p160 lab=INP}
+C {lab_pin.sym} 0 1330 0 0 {name=p161 lab=inp_filtered_1}
+C {sg13g2_pr/rhigh.sym} 300 1300 0 0 {name=R2 w=0.5e-6 l=550e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 300 1270 0 0 {name=p162 lab=inp_filtered_1}
+C {lab_pin.sym} 300 1330 0 0 {name=p163 lab=inp_filtered_2}
+C {sg13g2_pr/rhigh.sym} 600 1300 0 0 {name=R3 w=0.5e-6 l=550e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 600 1270 0 0 {name=p164 lab=inp_filtered_2}
+C {lab_pin.sym} 600 1330 0 0 {name=p165 lab=inp_filtered_3}
+C {sg13g2_pr/rhigh.sym} 900 1300 0 0 {name=R4 w=0.5e-6 l=550e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 900 1270 0 0 {name=p166 lab=inp_filtered_3}
+C {lab_pin.sym} 900 1330 0 0 {name=p167 lab=inp_filtered}
+T {four 550u segments, about 6 MOhm with the cap: 30 us, which averages the ringing of the coil against the pin capacitance after each turn-off} 0 1380 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1300 1300 0 0 {name=C5 model=cap_cmim w=58e-6 l=58e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1300 1270 0 0 {name=p168 lab=inp_filtered}
+C {lab_pin.sym} 1300 1330 0 0 {name=p169 lab=VSS}
+T {5 pF} 1360 1340 0 0 0.2 0.2 {}

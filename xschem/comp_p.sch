@@ -48,19 +48,19 @@ C {lab_pin.sym} 1520 0 0 1 {name=p29 lab=VCTL}
 T {unit finger, well at vctl: 4 on inp to 3 on inn sets 10 mV} 1560 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 200 0 0 {name=M7 l=8u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 170 0 1 {name=p30 lab=tail}
-C {lab_pin.sym} -20 200 0 0 {name=p31 lab=INN}
+C {lab_pin.sym} -20 200 0 0 {name=p31 lab=inn_filtered}
 C {lab_pin.sym} 20 230 0 1 {name=p32 lab=mirror}
 C {lab_pin.sym} 20 200 0 1 {name=p33 lab=VCTL}
 T {unit finger, well at vctl: 4 on inp to 3 on inn sets 10 mV} 60 240 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 300 200 0 0 {name=M8 l=8u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 320 170 0 1 {name=p34 lab=tail}
-C {lab_pin.sym} 280 200 0 0 {name=p35 lab=INN}
+C {lab_pin.sym} 280 200 0 0 {name=p35 lab=inn_filtered}
 C {lab_pin.sym} 320 230 0 1 {name=p36 lab=mirror}
 C {lab_pin.sym} 320 200 0 1 {name=p37 lab=VCTL}
 T {unit finger, well at vctl: 4 on inp to 3 on inn sets 10 mV} 360 240 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 600 200 0 0 {name=M9 l=8u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 620 170 0 1 {name=p38 lab=tail}
-C {lab_pin.sym} 580 200 0 0 {name=p39 lab=INN}
+C {lab_pin.sym} 580 200 0 0 {name=p39 lab=inn_filtered}
 C {lab_pin.sym} 620 230 0 1 {name=p40 lab=mirror}
 C {lab_pin.sym} 620 200 0 1 {name=p41 lab=VCTL}
 T {unit finger, well at vctl: 4 on inp to 3 on inn sets 10 mV} 660 240 0 0 0.2 0.2 {}
@@ -134,3 +134,20 @@ C {lab_pin.sym} 880 1000 0 0 {name=p141 lab=bias_n}
 C {lab_pin.sym} 920 1030 0 1 {name=p142 lab=VSS}
 C {lab_pin.sym} 920 1000 0 1 {name=p143 lab=VSS}
 T {nmos bias diode for the pull-down limit} 960 1040 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 0 1300 0 0 {name=R1 w=0.5e-6 l=550e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 0 1270 0 0 {name=p160 lab=INN}
+C {lab_pin.sym} 0 1330 0 0 {name=p161 lab=inn_filtered_1}
+C {sg13g2_pr/rhigh.sym} 300 1300 0 0 {name=R2 w=0.5e-6 l=550e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 300 1270 0 0 {name=p162 lab=inn_filtered_1}
+C {lab_pin.sym} 300 1330 0 0 {name=p163 lab=inn_filtered_2}
+C {sg13g2_pr/rhigh.sym} 600 1300 0 0 {name=R3 w=0.5e-6 l=550e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 600 1270 0 0 {name=p164 lab=inn_filtered_2}
+C {lab_pin.sym} 600 1330 0 0 {name=p165 lab=inn_filtered_3}
+C {sg13g2_pr/rhigh.sym} 900 1300 0 0 {name=R4 w=0.5e-6 l=550e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 900 1270 0 0 {name=p166 lab=inn_filtered_3}
+C {lab_pin.sym} 900 1330 0 0 {name=p167 lab=inn_filtered}
+T {four 550u segments, about 6 MOhm with the cap: 30 us, which averages the ringing of the coil against the pin capacitance after each turn-off} 0 1380 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1300 1300 0 0 {name=C5 model=cap_cmim w=58e-6 l=58e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1300 1270 0 0 {name=p168 lab=inn_filtered}
+C {lab_pin.sym} 1300 1330 0 0 {name=p169 lab=VSS}
+T {5 pF} 1360 1340 0 0 0.2 0.2 {}

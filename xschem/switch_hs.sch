@@ -53,11 +53,11 @@ C {lab_pin.sym} 20 230 0 1 {name=p32 lab=VSS}
 C {lab_pin.sym} 20 200 0 1 {name=p33 lab=VSS}
 T {drives the switch gate in ns} 60 240 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 300 200 0 0 {name=M8 l=0.45u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 320 170 0 1 {name=p34 lab=VAUX}
+C {lab_pin.sym} 320 170 0 1 {name=p34 lab=high_rail}
 C {lab_pin.sym} 280 200 0 0 {name=p35 lab=drive1}
 C {lab_pin.sym} 320 230 0 1 {name=p36 lab=gate}
-C {lab_pin.sym} 320 200 0 1 {name=p37 lab=VAUX}
-T {drives the switch gate in ns} 360 240 0 0 0.2 0.2 {}
+C {lab_pin.sym} 320 200 0 1 {name=p37 lab=high_rail}
+T {drives the switch gate in ns, from the higher of VAUX and VOUT} 360 240 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 600 200 0 0 {name=M20 l=0.45u w=130u ng=13 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 620 170 0 1 {name=p38 lab=VIN}
 C {lab_pin.sym} 580 200 0 0 {name=p39 lab=gate}
@@ -72,3 +72,18 @@ C {sg13g2_pr/cap_cpara.sym} 1200 200 0 0 {name=C2 model=cparasitic C=5f spicepre
 C {lab_pin.sym} 1200 170 0 0 {name=p44 lab=IN}
 C {lab_pin.sym} 1200 230 0 0 {name=p45 lab=VSS}
 T {wire load} 1260 240 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 500 0 0 {name=M21 l=0.45u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 470 0 1 {name=p60 lab=VAUX}
+C {lab_pin.sym} -20 500 0 0 {name=p61 lab=VOUT}
+C {lab_pin.sym} 20 530 0 1 {name=p62 lab=high_rail}
+C {lab_pin.sym} 20 500 0 1 {name=p63 lab=high_rail}
+C {sg13g2_pr/sg13_hv_pmos.sym} 300 500 0 0 {name=M22 l=0.45u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 320 470 0 1 {name=p64 lab=VOUT}
+C {lab_pin.sym} 280 500 0 0 {name=p65 lab=VAUX}
+C {lab_pin.sym} 320 530 0 1 {name=p66 lab=high_rail}
+C {lab_pin.sym} 320 500 0 1 {name=p67 lab=high_rail}
+T {cross-coupled pair: high_rail follows the higher of VAUX and VOUT, so the switch is held off while VOUT runs ahead of the pump in a start} 0 560 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 600 500 0 0 {name=C3 model=cap_cmim w=10e-6 l=10e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 600 470 0 0 {name=p68 lab=high_rail}
+C {lab_pin.sym} 600 530 0 0 {name=p69 lab=VSS}
+T {holds high_rail while both selectors are off} 660 540 0 0 0.2 0.2 {}

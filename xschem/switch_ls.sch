@@ -58,18 +58,18 @@ C {lab_pin.sym} 280 200 0 0 {name=p35 lab=drive1}
 C {lab_pin.sym} 320 230 0 1 {name=p36 lab=drive2}
 C {lab_pin.sym} 320 200 0 1 {name=p37 lab=VAUX}
 T {taper stage} 360 240 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 600 200 0 0 {name=M9 l=0.45u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 600 200 0 0 {name=M9 l=20u w=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 170 0 1 {name=p38 lab=gate}
 C {lab_pin.sym} 580 200 0 0 {name=p39 lab=drive2}
 C {lab_pin.sym} 620 230 0 1 {name=p40 lab=VSS}
 C {lab_pin.sym} 620 200 0 1 {name=p41 lab=VSS}
-T {drives the switch gate in ns} 660 240 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 900 200 0 0 {name=M10 l=0.45u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {starved: a gate edge of a few us lets the coil current die in the switch, not in the pump diodes} 660 240 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 900 200 0 0 {name=M10 l=10u w=0.45u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 920 170 0 1 {name=p42 lab=VAUX}
 C {lab_pin.sym} 880 200 0 0 {name=p43 lab=drive2}
 C {lab_pin.sym} 920 230 0 1 {name=p44 lab=gate}
 C {lab_pin.sym} 920 200 0 1 {name=p45 lab=VAUX}
-T {drives the switch gate in ns} 960 240 0 0 0.2 0.2 {}
+T {starved, with the gate cap: about 1 uA into 3 pF} 960 240 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1200 200 0 0 {name=M20 l=0.45u w=27u ng=3 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 170 0 1 {name=p46 lab=VIN}
 C {lab_pin.sym} 1180 200 0 0 {name=p47 lab=gate}
@@ -84,3 +84,7 @@ C {sg13g2_pr/cap_cpara.sym} 0 400 0 0 {name=C2 model=cparasitic C=5f spiceprefix
 C {lab_pin.sym} 0 370 0 0 {name=p52 lab=IN}
 C {lab_pin.sym} 0 430 0 0 {name=p53 lab=VSS}
 T {wire load} 60 440 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 900 500 0 0 {name=C3 model=cap_cmim w=40e-6 l=40e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 900 470 0 0 {name=p80 lab=gate}
+C {lab_pin.sym} 900 530 0 0 {name=p81 lab=VSS}
+T {sets the gate edge with the starved inverter} 960 540 0 0 0.2 0.2 {}

@@ -16,3 +16,22 @@ Each entry gives what went wrong, its cause and the fix.
 - The start-up kick reached 123 nA at ff, above the 100 nA start-up load. The start-up device went from 0.5u/4u to 0.3u/8u.
 - With its start-up leg cut, the core still started from leakage and supply coupling, because the weak-inversion loop gain at leakage level is about 8, so the planted fault was not caught. A keeper now holds the PMOS bias at VCTL while the detector is low, with a capacitor from VCTL to that node.
 - At ff, ngspice stopped with a too-small timestep at the READY edge when VCTL came through 10 kOhm alone. The slow-ramp copy in bias_start now has the board's 470 nF reservoir.
+
+## active diodes
+
+- The threshold depended on the time step: the pin V_AK read at the gate's half swing jumped by the source drop (0.8 mV with 6 Ohm), depending on where time points fell on the fast gate edge. The threshold benches now drive the anode through 1 Ohm and the cathode through 0.5 Ohm, and the reading holds within 0.13 mV for maximum steps of 2 to 8 us.
+- threshold_hs found no operating point at ss with the real bias: gmin and source stepping fail in the bias, and the transient fallback stopped on a too-small time step. Every block deck now starts from zero with uic and a ramped rail, so the bias starts as it does in a cold start.
+- With V_AK at -20 mV, the first-stage output of COMP_2 rose to its tail and left the INP fingers with 0.01 to 0.06 V across them. A clamp PMOS with its gate at VSS and its well at the tail holds them in saturation (vsd_min 0.23 V at ss).
+- A 4:3 ratio in COMP_1 measured 8.3 to 8.9 mV at tt once the lag was counted, and a 7:5 ratio in COMP_2 measured 11.9 mV. The ratios are now 5:7 and 4:3.
+- In the whole circuit the high-side switch chattered at each turn-on with a period of about 60 us. At turn-on V_AK collapses to zero while the coil current builds with L/R of about 9 us, and the comparator reacted faster than that. Each comparator output now slews at 5 nA into 0.2 pF (a 10 nA limit on the pull-down, twice the pull-up), so a dip shorter than about 60 us does not reach the driver.
+- After each turn-off the coil current charges the small capacitance of VIN, and V_AK rang at about 240 kHz with peaks of +150 mV. The comparator followed the ringing and toggled every 12 us for up to 8 ms per edge, which also made the steady run far too slow. The VIN input of each comparator now goes through a 30 us RC filter (6 MOhm of rhigh and 5 pF of MIM). The cathode side of COMP_1 (VOUT) is stiff and needs none.
+- A comparator output left high at power-up took up to 165 us to settle after the bias came up, while READY rose 5 to 30 us after the rail, so both switches turned on briefly with reverse voltage across them. READY now rises on a quarter of IB into 1.35 pF, about 0.3 ms after the bias, and holdoff reads the gates over the whole run from 20 us on.
+- With VOUT at VCTL + 0.8 V the PMOS switch cannot be held off, because its gate can rise only to VAUX. threshold_hs_range shows it; the fix (the switch-off level taken from the higher of VAUX and VOUT) is not built.
+
+## benches
+
+- xschem exits with status 10 when its netlister finds a problem, such as a port label that nothing connects to, while still writing a netlist. The Makefile lets that status fail the build.
+- The operating point of the whole IP fails gmin and source stepping, and ngspice's transient fallback then drops the .ic values, so the first steady runs started from an output of 0.4 V in place of 1.85 V. steady now reads the IP's node voltages at the end of an idle run and gives them as .nodeset, after which the operating point converges with the precharge held, and it fails if the fallback is ever taken.
+- Long runs stopped with a too-small time step inside the kit's Schottky model (most often the main diode of the pump's first stage), at all corners and at times that moved with every change of option. A 1 fF shunt on every node (cshunt), a larger iteration limit, a looser charge tolerance with a larger truncation factor, a larger gmin, backward Euler and a lower reltol were tried on the same runs: none removed it, and the loose charge tolerance made the threshold decks fail in turn, so only cshunt was kept. What works is a maximum step of 10 us in steady (5 us and 10 us passed the runs that failed at 20 and 50 us), with up to three attempts at smaller steps. The cost is about 3 minutes of CPU per 10 Hz run.
+- A starved gate driver (about 1 uA into 3 pF) was tried on both switches to slow the edges at which the coil current commutates into the pump diodes. It did not remove the time-step failures, and at a 0.6 to 1.0 V rail it could not lift the PMOS gate against a half-on pull-down, so holdoff failed by 0.9 V. The high side is back on its strong driver. The low side keeps the slower driver, whose hold-off (gate near VSS) is unaffected.
+- Single mismatch samples of threshold_hs stopped with a too-small time step while VOUT and VAUX ramped up together. The decks now bring VOUT up after the rail, as in a start, and use a maximum step of 4 us.

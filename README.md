@@ -1,0 +1,72 @@
+# icerect
+
+icerect is an active voltage-doubler rectifier for electromagnetic vibration harvesters, built as hard IP on IHP SG13G2 with sg13_hv devices only. It takes the coil of a harvester (0.9 to 1.1 V peak, 10 to 50 Hz) and charges a split output capacitor for the microcontroller of a battery-less sensor node. It needs no supply of its own: a two-stage Dickson pump builds its auxiliary rail from the coil pin.
+
+Two active diodes take the place of the diodes of a voltage doubler. Each is a comparator whose input pair is unbalanced by a ratio of unit fingers, so its switch opens just before the forward voltage reaches zero. The offset is large enough that no mismatch sample moves the turn-off threshold below zero, so the diode never conducts in reverse. The control (bias and both comparators) runs on about 100 nA.
+
+## Block diagram
+
+```
+ coil: sine behind 40 Ohm and 1 mH, between VMID and VIN
+
+      VIN o-----+-----------------+-----------------+
+                |                 |                 |
+          +-----v------+    +-----v------+    +-----v------+
+          | pump       |    | hs_diode   |    | ls_diode   |
+          | 2 stages   |    | COMP_1     |    | COMP_2     |
+          | clamp      |    | driver     |    | driver     |
+          +-+--+--+--+-+    | PMOS       |    | NMOS       |
+            |  |  |  |      +--+-----+---+    +--+-----+---+
+    P1 P2 P3   |  VAUX ------->|     | IB1, EN   |     | IB2, EN
+               |               |     +-----------+-----+------< bias <--- VCTL
+              VSS              v                 v            (READY drives EN)
+                             VOUT o            PGND o
+
+ board: 47 uF VOUT-VMID, 47 uF VMID-VSS, 40 kOhm VOUT-VSS,
+        470 nF VAUX-VSS, VCTL and PGND tied at the capacitors,
+        220 nF VIN-P1, P2-VSS and VIN-P3
+```
+
+## Pins
+
+| Pin | Board connection | Role |
+|---|---|---|
+| VIN | coil | anode of the high-side diode, cathode of the low-side diode, pump input |
+| VOUT | upper 47 uF, load | positive output |
+| VSS | lower 47 uF, load | ground, negative output, substrate |
+| PGND | VSS at the lower capacitor | source of the NMOS switch |
+| VAUX | 470 nF to VSS | pump output, driver supply |
+| VCTL | VAUX at the reservoir | supply of the bias and both comparators |
+| P1, P3 | 220 nF to VIN | pump capacitors |
+| P2 | 220 nF to VSS | first-stage storage capacitor |
+
+## Results
+
+RESULTS_TABLE
+
+## Sign-off
+
+The project needs `signoff`, the sign-off tool installed on the design machines, which runs the benches at the corners and holds every figure to the specification. Only a run whose last line reads SIGNOFF PASS is signed off. Until then its last line is SIGNOFF OPEN, and every row or part that is not met or not built yet stands in `signoff/pending` with its best figure and reason. `make test` prints that list.
+
+## Running
+
+Two commands do all the set-up on a machine with the PDK, ngspice, xschem and signoff installed. The Python packages that they need are installed on first use.
+
+| Command | What it does |
+|---|---|
+| `make steady` | netlists the schematics and runs the steady bench at typical, printing PCE and VOUT |
+| `make test` | netlists the schematics, runs the measurement tests, then `signoff run` on every configuration in `signoff/`, and prints `signoff/pending` |
+
+CI runs `bash .ci/run`, which installs the missing packages and then calls `make test`.
+
+## Folders
+
+| Folder | Contents |
+|---|---|
+| xschem/ | leaf schematics: pump, bias, comp_n, comp_p, switch_hs, switch_ls |
+| spice/ | hs_diode, ls_diode and the top level icerect |
+| bench/ | ngspice decks and the steady command |
+| measure/ | measurement code read by the benches |
+| signoff/ | configuration, locked limits, pending list |
+| tests/ | measurement tests, their cases, planted faults |
+| doc/ | design review, design failures |
