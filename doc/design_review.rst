@@ -35,8 +35,9 @@ Plan review
      - READY rises once the bias current passes half its value, and EN holds both switches off until then.
        A comparator with no bias current gives a low output.
      - ``holdoff`` (rows holdoff_p and holdoff_n at ss and ff) forces both comparator outputs on by .ic and
-       also runs with IB open, over VOUT 0 to 1.2 V and VCTL 0.6 to 2.2 V. ``cold_start`` prints the reverse
-       charge of each switch during the start.
+       also runs with IB open, over VOUT 0 to 1.2 V and VCTL 0.6 to 2.2 V. holdoff_n is met. holdoff_p misses
+       at -0.114 V (ss, VOUT = VCTL = 0.6 V, just after a 10 us rail step) and is listed. ``cold_start`` prints
+       the reverse charge of each switch during the start.
    * - R3
      - Threshold rows at ss, 0 C with 30 samples. A budget of 10 mV centre, 4 mV shift, 2 mV lag and 2 mV
        sigma leaves 2 sigma, so a sample below zero has even odds.
@@ -120,14 +121,18 @@ A second reading of the plan found three more cases. Each was run on the schemat
      - The high-side driver's last stage now runs from the higher of VAUX and VOUT (a cross-coupled pair in
        switch_hs), so the gate can always reach VOUT and hold the switch off.
      - ``cold_start`` with settle=1 at tt and ff, 1.1 V (rows start_fallback, start_reverse_hs,
-       start_reverse_ls). These runs stop in ngspice before the end, so the fix is not yet shown by them.
+       start_reverse_ls). These runs stop in ngspice before their end (tt at 0.43 s, ff at 0.38 s), so the
+       rows are listed. Over the four cycles that ran at tt, VOUT reached 2.04 V with VAUX at 1.56 V, the
+       output never fell back, and the high side carried 0.00004% reverse charge after READY.
    * - S2
      - The clamp is exercised only at 10 Hz, where the loaded rail stays below 3.3 V without it. At 50 Hz the
        pump droops five times less, and without the clamp the rail reached 3.45 V at ff, 1.1 V.
      - device rating
-     - The clamp is a stack of seven diode-connected PMOS from VAUX to VSS.
+     - The clamp is a stack of seven diode-connected PMOS from VAUX to VSS. The 50 Hz runs gave 3.33 V
+       and then 3.31 V at tt, 1.1 V, where the load is lightest, so each clamp device went from 50u to
+       100u and then to 150u wide.
      - ``steady`` runs a second time at 50 Hz wherever the peak is 1.1 V and reports the higher maximum as
-       vaux_max_v (row aux_max).
+       vaux_max_v (row aux_max): 3.293 V at tt, 3.242 V at ss and 3.120 V at ff.
    * - S3
      - The threshold benches held VCTL at VOUT + 0.3 V, up to 0.9 V below the real rail, so a sample whose
        threshold moves with VCTL could pass the bench and miss in the circuit.

@@ -42,7 +42,24 @@ Two active diodes take the place of the diodes of a voltage doubler. Each is a c
 
 ## Results
 
-RESULTS_TABLE
+Every figure below is from the schematic (no layout is drawn yet), simulated by `signoff sim signoff/icerect.toml steady cold_start threshold_hs threshold_ls holdoff comp_p_op ron bias_start -j 8` on this revision. Steady figures are measured over the last two of ten cycles at 10 Hz, 40 kOhm load.
+
+| Figure | Limit | tt, 27 C, 1.0 V | ss, 0 C, 0.9 V | ff, 70 C, 1.1 V |
+|---|---|---|---|---|
+| PCE | at least 85% (92% stretch at tt) | 96.18% | 96.11% | 94.64% |
+| mean output | at least 1.55 V | 1.851 V | 1.661 V | 2.036 V |
+| reverse charge, high side | at most 1% | 0.00006% | 0.00003% | 0.0002% |
+| reverse charge, low side | at most 1% | 0.000002% | 0.0000003% | 0.0001% |
+| control current from VCTL | at most 200 nA at tt | 103 nA | 69 nA | 175 nA |
+| VAUX above VOUT | at least 0.3 V | 1.05 V | 0.84 V | 0.71 V |
+| highest VAUX at 1.1 V peak, 10 and 50 Hz | below 3.3 V | 3.293 V | 3.242 V | 3.120 V |
+| turn-off threshold, high side, 30 samples, two rails | 0 to 20 mV | 5.7 to 9.7 mV | 3.6 to 7.9 mV | 8.4 to 11.8 mV |
+| turn-off threshold, low side, 30 samples, two rails | 0 to 20 mV | 5.7 to 9.5 mV | 3.6 to 7.7 mV | 8.3 to 11.9 mV |
+| cold start to 1.3 V, 0.9 V peak | within 1 s at ss | | 0.372 s | |
+| cold start to 1.3 V, 0.8 V peak (stretch) | within 1 s at ss | | 0.475 s | |
+| switch on-resistance at 0.4 mA, high / low | 50 to 80 Ohm at tt, 50 to 100 Ohm | 66 / 56 Ohm | 82 / 59 Ohm | 56 / 56 Ohm |
+
+The model's agreement with the transistors is not measured, because the Verilog-A model is not built yet. The rows that are not met, and the parts not built, are listed in `signoff/pending`.
 
 ## Sign-off
 

@@ -6,7 +6,8 @@ Each entry gives what went wrong, its cause and the fix.
 
 - The clamp current could not be read at the pins, because the diode chain and the clamp share VAUX and VSS and their means cancel. The pump bench now runs a follower copy of the pump whose P3 is held at the rail, so its last diode carries nothing and the follower current is the clamp's alone.
 - At 50 Hz, 60 cycles left VAUX about 13 mV short of its steady state (1 mV drift per cycle). The pump bench now runs 100 cycles, after which the drift is at most 0.08 mV.
-- The seven-PMOS clamp stack draws 279 nA at ff, 70 C and 1.1 V peak, because each device's gate voltage falls by about 0.12 V from tt to ff, so the knee falls by about 0.6 V. It is kept for now, since a clamp with gain would pin the rail lower at ff. This costs about 1% of PCE at ff.
+- The seven-PMOS clamp stack (50u/1u each) drew 279 nA at ff, 70 C and 1.1 V peak, because each device's gate voltage falls by about 0.12 V from tt to ff, so the knee falls by about 0.6 V. A clamp with gain would pin the rail lower still at ff.
+- In the whole circuit at tt, 1.1 V peak and 50 Hz the rail reached 3.33 V, because the real load (about 160 nA) is lighter than the 250 nA of the pump bench. The clamp devices went to 100u (3.31 V) and then to 150u (3.293 V). The steady run at ff now shows 94.6% PCE with the rail at 2.74 V.
 
 ## bias
 
