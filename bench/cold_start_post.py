@@ -30,11 +30,14 @@ def start_figures(columns):
         figures["t_ready_s"] = ready
         figures["vctl_ready_v"] = value_at(time, vaux, ready)
 
-    # first turn-on of each switch: the PMOS gate falls through half the rail, the NMOS gate rises through it
-    for side, name, direction in (("hs", "v(xdut.xhs.x2.gate)", -1), ("ls", "v(xdut.xls.x2.gate)", +1)):
-        first = metrics.first_crossing(time, columns[name] - 0.5 * vaux, 0.0, direction)
-        if first is not None:
-            figures[f"vctl_first_{side}_v"] = value_at(time, vaux, first)
+    # first turn-on of each switch after READY: the PMOS gate falls through half the rail, the NMOS gate rises
+    # through it; before READY the gates only follow the rail up from zero
+    if ready is not None:
+        after = time >= ready
+        for side, name, direction in (("hs", "v(xdut.xhs.x2.gate)", -1), ("ls", "v(xdut.xls.x2.gate)", +1)):
+            first = metrics.first_crossing(time[after], (columns[name] - 0.5 * vaux)[after], 0.0, direction)
+            if first is not None:
+                figures[f"vctl_first_{side}_v"] = value_at(time, vaux, first)
 
     for side, name in (("hs", "i(vout_pin)"), ("ls", "i(vpgnd_pin)")):
         forward, reverse = metrics.split_charge(time, columns[name])

@@ -36,8 +36,8 @@ xls in_ls pgnd vaux vctl 0 ib_ls en ls_diode
 
 .ic v(vout)={vout_level} v(in_hs)={vout_level-0.1} v(in_ls)=0.1
 .ic v(xhs.on)={forced_on} v(xls.on)={forced_on}
-* the PMOS gate starts at the rail, as it does in a cold start, where the rail rises over many cycles and the
-* starved driver keeps the gate with it; from zero the driver would need some tens of us at the lowest rail
+* the PMOS gate and its driver rail start at the rail, as in a cold start, where both rise with VAUX over many
+* cycles; uic would otherwise start them at zero with the switch on
 .ic v(xhs.x2.gate)={rail} v(xhs.x2.high_rail)={rail}
 
 .control

@@ -41,7 +41,6 @@ PUMP_CYCLES = 40
 # inner nets of the drawn core, as named in the schematics
 GATE_HS = "xdut.xhs.x2.gate"
 GATE_LS = "xdut.xls.x2.gate"
-READY = "xdut.ready"
 
 SAVED = ["v(vin)", "v(vmid)", "v(vout)", "v(vaux)", "v(p1)", "v(p2)", "v(p3)",
          "i(vcoil_pin)", "i(vout_pin)", "i(vpgnd_pin)", "i(vctl_pin)", f"v({GATE_HS})", f"v({GATE_LS})"]
@@ -100,7 +99,7 @@ def run_ngspice(deck, name, folder):
 
 
 def load_current(header, netlist, vdd, output, rail, folder):
-    """Current from the auxiliary rail into the idle IP (both switches open), read from an operating point."""
+    """Current from the auxiliary rail into the idle IP (both switches open), read late in a transient from zero."""
     deck = f"""* idle load of the auxiliary rail
 .include {header}
 .include {netlist}

@@ -42,6 +42,7 @@ foreach rail $rails
     echo "threshold_mv = $&threshold"
   else
     echo "no turn-off in the $rail rail case"
+    echo "threshold_mv = nan"
   end
   let case = case + 1
 end

@@ -86,6 +86,9 @@ def test_start_figures_known_answer():
     assert figures["t_start_s"] == pytest.approx(0.72, abs=1e-3)
     assert figures["t_ready_s"] == pytest.approx(0.35, abs=1e-3)
     assert figures["vctl_ready_v"] == pytest.approx(0.7, abs=0.01)
+    # the first pulse after READY starts where sin(2 pi 10 t) passes 0.1, just after 0.4 s
+    assert figures["vctl_first_hs_v"] == pytest.approx(2 * 0.4016, abs=0.01)
+    assert figures["vctl_first_ls_v"] == pytest.approx(2 * 0.4016, abs=0.01)
     assert figures["reverse_start_hs_pct"] == pytest.approx(0.0, abs=1e-9)
     assert figures["reverse_start_ls_pct"] > 0
 

@@ -74,7 +74,7 @@ C {lab_pin.sym} 580 600 0 0 {name=p125 lab=VSS}
 C {lab_pin.sym} 620 630 0 1 {name=p126 lab=VSS}
 C {lab_pin.sym} 620 600 0 1 {name=p127 lab=clamp6}
 T {clamp of seven diode-connected pmos, each in its own well} 700 -40 0 0 0.2 0.2 {}
-T {count sets the knee near 3.1 V at tt} 700 -10 0 0 0.2 0.2 {}
+T {seven in series: the rail stays near 2.9 V at tt, 1.0 V peak} 700 -10 0 0 0.2 0.2 {}
 T {150u/1u: a 50 Hz rail at 1.1 V peak stays below 3.3 V at tt, where the load is lightest} 700 20 0 0 0.2 0.2 {}
 C {ipin.sym} -300 -300 0 0 {name=p40 lab=VIN}
 C {iopin.sym} -300 -280 0 0 {name=p41 lab=P1}

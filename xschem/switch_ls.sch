@@ -63,7 +63,7 @@ C {lab_pin.sym} 620 170 0 1 {name=p38 lab=gate}
 C {lab_pin.sym} 580 200 0 0 {name=p39 lab=drive2}
 C {lab_pin.sym} 620 230 0 1 {name=p40 lab=VSS}
 C {lab_pin.sym} 620 200 0 1 {name=p41 lab=VSS}
-T {starved: a gate edge of a few us lets the coil current die in the switch, not in the pump diodes} 660 240 0 0 0.2 0.2 {}
+T {starved: gate edges of a few us} 660 240 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 900 200 0 0 {name=M10 l=10u w=0.45u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 920 170 0 1 {name=p42 lab=VAUX}
 C {lab_pin.sym} 880 200 0 0 {name=p43 lab=drive2}
