@@ -3,9 +3,9 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 SCHEMATICS := $(wildcard xschem/*.sch)
 NETLISTS := $(patsubst xschem/%.sch,build/xschem/%.spice,$(SCHEMATICS))
 
-.PHONY: all setup netlists steady test clean
+.PHONY: all setup netlists layout steady test clean records r1-ff r3 step crossings
 
-all: netlists
+all: netlists layout
 
 netlists: $(NETLISTS)
 
@@ -35,3 +35,15 @@ test: setup netlists
 	python3 -m pytest -q tests
 	@status=0; for config in $(CONFIGS); do signoff run $$config -j $(JOBS) || status=1; done; \
 	echo "--- signoff/pending"; cat signoff/pending; exit $$status
+
+# layout of the hs_diode core
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+
+layout: build/layout/hs_diode.gds
+
+build/layout/hs_diode.gds: layout/hs_diode.tcl
+	@mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/hs_diode.tcl < /dev/null
+
+# runs recorded outside CI
+records: r1-ff r3 step crossings

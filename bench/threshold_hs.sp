@@ -8,6 +8,7 @@ threshold_hs: COMP_1 turn-off threshold, anode minus cathode, at two rails
 .param vaux_steady={3.5*vdd-0.65}
 .param steady=0
 .param rail={steady ? vaux_steady : vout_level+0.3}
+.param vak_high={vout_level+0.08}
 .param vak_start={vout_level+0.04}
 .param vak_stop={vout_level-0.02}
 
@@ -17,10 +18,10 @@ rvaux rail vaux 10
 rvctl rail vctl 10
 xbias vctl 0 ib1 vctl ready bias
 
-* output held at its operating level, anode ramped down at 15 mV/ms
+* output held at its operating level, anode held above the turn-on threshold, then ramped down at 15 mV/ms
 vout out_source 0 pwl(0 0 100u 0 200u {vout_level})
 rout out_source vout 0.5
-vin in_source 0 pwl(0 0 100u 0 200u {vak_start} 1m {vak_start} 5m {vak_stop})
+vin in_source 0 pwl(0 0 100u 0 200u {vak_high} 1m {vak_high} 1.2m {vak_start} 5.2m {vak_stop})
 rin in_source vin 1
 
 xdut vin vout vaux vctl 0 ib1 ready hs_diode
@@ -31,7 +32,7 @@ let case = 0
 foreach rail $rails
   alterparam steady = $&case
   reset
-  tran 2u 5m 0 4u uic
+  tran 2u 5.2m 0 4u uic
   let crossing = -1
   let half = 0.5 * v(vaux)[length(time) - 1]
   meas tran crossing when v(xdut.x2.gate)=$&half rise=1 from=1m

@@ -6,6 +6,7 @@ threshold_hs_range: COMP_1 turn-off threshold with the input above its own rail
 .param rail=1.2
 .param above=0.2
 .param vout_level={rail+above}
+.param vak_high={vout_level+0.08}
 .param vak_start={vout_level+0.04}
 .param vak_stop={vout_level-0.02}
 
@@ -15,10 +16,10 @@ rvaux rail_source vaux 10
 rvctl rail_source vctl 10
 xbias vctl 0 ib1 vctl ready bias
 
-* output above the rail, anode ramped down at 15 mV/ms
+* output above the rail, anode held above the turn-on threshold, then ramped down at 15 mV/ms
 vout out_source 0 pwl(0 0 100u 0 200u {vout_level})
 rout out_source vout 0.5
-vin in_source 0 pwl(0 0 100u 0 200u {vak_start} 1m {vak_start} 5m {vak_stop})
+vin in_source 0 pwl(0 0 100u 0 200u {vak_high} 1m {vak_high} 1.2m {vak_start} 5.2m {vak_stop})
 rin in_source vin 1
 
 xdut vin vout vaux vctl 0 ib1 ready hs_diode
@@ -31,7 +32,7 @@ let case = 1
 foreach name $names
   alterparam above = $offsets[$&case]
   reset
-  tran 2u 5m 0 4u uic
+  tran 2u 5.2m 0 4u uic
   let crossing = -1
   let half = 0.5 * v(vaux)[length(time) - 1]
   meas tran crossing when v(xdut.x2.gate)=$&half rise=1 from=1m

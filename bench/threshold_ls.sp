@@ -15,10 +15,10 @@ rvaux rail vaux 10
 rvctl rail vctl 10
 xbias vctl 0 vctl ib2 ready bias
 
-* source held at ground, cathode ramped up at 15 mV/ms
+* source held at ground, cathode held below the turn-on threshold, then ramped up at 15 mV/ms
 vpgnd pgnd_source 0 0
 rpgnd pgnd_source pgnd 0.5
-vin in_source 0 pwl(0 0 100u -0.04 1m -0.04 5m 0.02)
+vin in_source 0 pwl(0 0 100u -0.08 1m -0.08 1.2m -0.04 5.2m 0.02)
 rin in_source vin 1
 
 xdut vin pgnd vaux vctl 0 ib2 ready ls_diode
@@ -29,7 +29,7 @@ let case = 0
 foreach rail $rails
   alterparam steady = $&case
   reset
-  tran 2u 5m 0 4u uic
+  tran 2u 5.2m 0 4u uic
   let crossing = -1
   let half = 0.5 * v(vaux)[length(time) - 1]
   meas tran crossing when v(xdut.x2.gate)=$&half fall=1 from=1m

@@ -4,6 +4,6 @@
 .include ../build/xschem/switch_hs.spice
 
 .subckt hs_diode VIN VOUT VAUX VCTL VSS IB EN
-x1 VCTL VSS IB VIN VOUT on comp_n
-x2 VAUX VSS on EN VIN VOUT switch_hs
+x1 VCTL VSS IB VIN VOUT on closed comp_n
+x2 VAUX VSS on EN VIN VOUT closed switch_hs
 .ends

@@ -4,6 +4,6 @@
 .include ../build/xschem/switch_ls.spice
 
 .subckt ls_diode VIN PGND VAUX VCTL VSS IB EN
-x1 VCTL VSS IB PGND VIN on comp_p
-x2 VAUX VSS on EN VIN PGND switch_ls
+x1 VCTL VSS IB PGND VIN on closed comp_p
+x2 VAUX VSS on EN VIN PGND closed switch_ls
 .ends

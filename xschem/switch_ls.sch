@@ -10,6 +10,7 @@ C {ipin.sym} -400 -340 0 0 {name=p2 lab=IN}
 C {ipin.sym} -400 -310 0 0 {name=p3 lab=EN}
 C {iopin.sym} -400 -280 0 0 {name=p4 lab=VIN}
 C {iopin.sym} -400 -250 0 0 {name=p5 lab=PGND}
+C {opin.sym} -400 -220 0 0 {name=p90 lab=CLOSED}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 0 0 0 {name=M1 l=5u w=0.45u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 1 {name=p6 lab=VAUX}
 C {lab_pin.sym} -20 0 0 0 {name=p7 lab=IN}
@@ -35,7 +36,7 @@ C {lab_pin.sym} 920 30 0 1 {name=p20 lab=VSS}
 C {lab_pin.sym} 920 0 0 1 {name=p21 lab=VSS}
 T {small and long} 960 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1200 0 0 0 {name=M5 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1220 -30 0 1 {name=p22 lab=drive1}
+C {lab_pin.sym} 1220 -30 0 1 {name=p22 lab=CLOSED}
 C {lab_pin.sym} 1180 0 0 0 {name=p23 lab=enable_n}
 C {lab_pin.sym} 1220 30 0 1 {name=p24 lab=VSS}
 C {lab_pin.sym} 1220 0 0 1 {name=p25 lab=VSS}
@@ -43,18 +44,18 @@ T {taper stage} 1260 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1500 0 0 0 {name=M6 l=0.45u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1520 -30 0 1 {name=p26 lab=VAUX}
 C {lab_pin.sym} 1480 0 0 0 {name=p27 lab=enable_n}
-C {lab_pin.sym} 1520 30 0 1 {name=p28 lab=drive1}
+C {lab_pin.sym} 1520 30 0 1 {name=p28 lab=CLOSED}
 C {lab_pin.sym} 1520 0 0 1 {name=p29 lab=VAUX}
 T {taper stage} 1560 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 200 0 0 {name=M7 l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 170 0 1 {name=p30 lab=drive2}
-C {lab_pin.sym} -20 200 0 0 {name=p31 lab=drive1}
+C {lab_pin.sym} -20 200 0 0 {name=p31 lab=CLOSED}
 C {lab_pin.sym} 20 230 0 1 {name=p32 lab=VSS}
 C {lab_pin.sym} 20 200 0 1 {name=p33 lab=VSS}
 T {taper stage} 60 240 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 300 200 0 0 {name=M8 l=0.45u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 320 170 0 1 {name=p34 lab=VAUX}
-C {lab_pin.sym} 280 200 0 0 {name=p35 lab=drive1}
+C {lab_pin.sym} 280 200 0 0 {name=p35 lab=CLOSED}
 C {lab_pin.sym} 320 230 0 1 {name=p36 lab=drive2}
 C {lab_pin.sym} 320 200 0 1 {name=p37 lab=VAUX}
 T {taper stage} 360 240 0 0 0.2 0.2 {}
