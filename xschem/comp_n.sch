@@ -4,223 +4,328 @@ K {}
 V {}
 S {}
 E {}
-C {iopin.sym} -400 -400 0 0 {name=p0 lab=VCTL}
-C {iopin.sym} -400 -370 0 0 {name=p1 lab=VSS}
-C {iopin.sym} -400 -340 0 0 {name=p2 lab=IB}
-C {ipin.sym} -400 -310 0 0 {name=p3 lab=INP}
-C {ipin.sym} -400 -280 0 0 {name=p4 lab=INN}
-C {opin.sym} -400 -250 0 0 {name=p5 lab=OUT}
-C {ipin.sym} -400 -220 0 0 {name=p178 lab=CLOSED}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 0 0 0 {name=M1 l=30u w=1.5u ng=1 m=4 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 -30 0 1 {name=p6 lab=VCTL}
-C {lab_pin.sym} -20 0 0 0 {name=p7 lab=IB}
-C {lab_pin.sym} 20 30 0 1 {name=p8 lab=IB}
-C {lab_pin.sym} 20 0 0 1 {name=p9 lab=VCTL}
-T {diode: 4 long units take the 10 nA} 60 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 300 0 0 0 {name=M2 l=30u w=1.5u ng=1 m=2 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 320 -30 0 1 {name=p10 lab=VCTL}
-C {lab_pin.sym} 280 0 0 0 {name=p11 lab=IB}
-C {lab_pin.sym} 320 30 0 1 {name=p12 lab=bias_n}
-C {lab_pin.sym} 320 0 0 1 {name=p13 lab=VCTL}
-T {2 units: 5 nA for the nmos bias} 360 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 600 0 0 0 {name=M3 l=30u w=1.5u ng=1 m=3 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 620 -30 0 1 {name=p14 lab=VCTL}
-C {lab_pin.sym} 580 0 0 0 {name=p15 lab=IB}
-C {lab_pin.sym} 620 30 0 1 {name=p16 lab=fold_p}
-C {lab_pin.sym} 620 0 0 1 {name=p17 lab=VCTL}
-T {3 units: 7.5 nA fold, long for matching} 660 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 900 0 0 0 {name=M4 l=30u w=1.5u ng=1 m=3 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 920 -30 0 1 {name=p18 lab=VCTL}
-C {lab_pin.sym} 880 0 0 0 {name=p19 lab=IB}
-C {lab_pin.sym} 920 30 0 1 {name=p20 lab=fold_n}
-C {lab_pin.sym} 920 0 0 1 {name=p21 lab=VCTL}
-T {3 units: 7.5 nA fold, long for matching} 960 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1200 0 0 0 {name=M5 l=40u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1220 -30 0 1 {name=p22 lab=VCTL}
-C {lab_pin.sym} 1180 0 0 0 {name=p23 lab=cascode}
-C {lab_pin.sym} 1220 30 0 1 {name=p24 lab=cascode}
-C {lab_pin.sym} 1220 0 0 1 {name=p25 lab=VCTL}
-T {long and narrow: cascode gate 0.7 v below vctl} 1260 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1500 0 0 0 {name=M6 l=2u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1520 -30 0 1 {name=p26 lab=fold_p}
-C {lab_pin.sym} 1480 0 0 0 {name=p27 lab=cascode}
-C {lab_pin.sym} 1520 30 0 1 {name=p28 lab=stage}
-C {lab_pin.sym} 1520 0 0 1 {name=p29 lab=VCTL}
-T {cascode: folds sit 0.15 v below vctl} 1560 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 200 0 0 {name=M7 l=2u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 170 0 1 {name=p30 lab=fold_n}
-C {lab_pin.sym} -20 200 0 0 {name=p31 lab=cascode}
-C {lab_pin.sym} 20 230 0 1 {name=p32 lab=mirror}
-C {lab_pin.sym} 20 200 0 1 {name=p33 lab=VCTL}
-T {cascode: folds sit 0.15 v below vctl} 60 240 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 300 200 0 0 {name=M8 l=20u w=1.5u ng=1 m=2 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 320 170 0 1 {name=p34 lab=bias_n}
-C {lab_pin.sym} 280 200 0 0 {name=p35 lab=bias_n}
-C {lab_pin.sym} 320 230 0 1 {name=p36 lab=VSS}
-C {lab_pin.sym} 320 200 0 1 {name=p37 lab=VSS}
-T {nmos diode, 2 units} 360 240 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 600 200 0 0 {name=M9 l=20u w=1.5u ng=1 m=4 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 620 170 0 1 {name=p38 lab=tail}
-C {lab_pin.sym} 580 200 0 0 {name=p39 lab=bias_n}
-C {lab_pin.sym} 620 230 0 1 {name=p40 lab=VSS}
-C {lab_pin.sym} 620 200 0 1 {name=p41 lab=VSS}
-T {4 units: 10 nA tail} 660 240 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 900 200 0 0 {name=M10 l=20u w=1.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 920 170 0 1 {name=p42 lab=cascode}
-C {lab_pin.sym} 880 200 0 0 {name=p43 lab=bias_n}
-C {lab_pin.sym} 920 230 0 1 {name=p44 lab=VSS}
-C {lab_pin.sym} 920 200 0 1 {name=p45 lab=VSS}
-T {1 unit: 2.5 nA cascode bias} 960 240 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1200 200 0 0 {name=M11 l=40u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1220 170 0 1 {name=p46 lab=stage}
-C {lab_pin.sym} 1180 200 0 0 {name=p47 lab=mirror}
-C {lab_pin.sym} 1220 230 0 1 {name=p48 lab=VSS}
-C {lab_pin.sym} 1220 200 0 1 {name=p49 lab=VSS}
-T {2.5 nA each, long for matching} 1260 240 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1500 200 0 0 {name=M12 l=40u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1520 170 0 1 {name=p50 lab=mirror}
-C {lab_pin.sym} 1480 200 0 0 {name=p51 lab=mirror}
-C {lab_pin.sym} 1520 230 0 1 {name=p52 lab=VSS}
-C {lab_pin.sym} 1520 200 0 1 {name=p53 lab=VSS}
-T {2.5 nA each, long for matching} 1560 240 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 400 0 0 {name=M13 l=6u w=6u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 370 0 1 {name=p54 lab=fold_p}
-C {lab_pin.sym} -20 400 0 0 {name=p55 lab=inp_filtered}
-C {lab_pin.sym} 20 430 0 1 {name=p56 lab=tail}
-C {lab_pin.sym} 20 400 0 1 {name=p57 lab=VSS}
-T {unit finger: 5 on inp to 7 on inn sets 10 mV} 60 440 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 300 400 0 0 {name=M14 l=6u w=6u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 320 370 0 1 {name=p58 lab=fold_p}
-C {lab_pin.sym} 280 400 0 0 {name=p59 lab=inp_filtered}
-C {lab_pin.sym} 320 430 0 1 {name=p60 lab=tail}
-C {lab_pin.sym} 320 400 0 1 {name=p61 lab=VSS}
-T {unit finger: 5 on inp to 7 on inn sets 10 mV} 360 440 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 600 400 0 0 {name=M15 l=6u w=6u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 620 370 0 1 {name=p62 lab=fold_p}
-C {lab_pin.sym} 580 400 0 0 {name=p63 lab=inp_filtered}
-C {lab_pin.sym} 620 430 0 1 {name=p64 lab=tail}
-C {lab_pin.sym} 620 400 0 1 {name=p65 lab=VSS}
-T {unit finger: 5 on inp to 7 on inn sets 10 mV} 660 440 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 900 400 0 0 {name=M16 l=6u w=6u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 920 370 0 1 {name=p66 lab=fold_p}
-C {lab_pin.sym} 880 400 0 0 {name=p67 lab=inp_filtered}
-C {lab_pin.sym} 920 430 0 1 {name=p68 lab=tail}
-C {lab_pin.sym} 920 400 0 1 {name=p69 lab=VSS}
-T {unit finger: 5 on inp to 7 on inn sets 10 mV} 960 440 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1200 400 0 0 {name=M17 l=6u w=6u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1220 370 0 1 {name=p70 lab=fold_p}
-C {lab_pin.sym} 1180 400 0 0 {name=p71 lab=inp_filtered}
-C {lab_pin.sym} 1220 430 0 1 {name=p72 lab=tail}
-C {lab_pin.sym} 1220 400 0 1 {name=p73 lab=VSS}
-T {unit finger: 5 on inp to 7 on inn sets 10 mV} 1260 440 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1500 400 0 0 {name=M18 l=6u w=6u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1520 370 0 1 {name=p74 lab=fold_n}
-C {lab_pin.sym} 1480 400 0 0 {name=p75 lab=INN}
-C {lab_pin.sym} 1520 430 0 1 {name=p76 lab=tail}
-C {lab_pin.sym} 1520 400 0 1 {name=p77 lab=VSS}
-T {unit finger: 5 on inp to 7 on inn sets 10 mV} 1560 440 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 600 0 0 {name=M19 l=6u w=6u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 570 0 1 {name=p78 lab=fold_n}
-C {lab_pin.sym} -20 600 0 0 {name=p79 lab=INN}
-C {lab_pin.sym} 20 630 0 1 {name=p80 lab=tail}
-C {lab_pin.sym} 20 600 0 1 {name=p81 lab=VSS}
-T {unit finger: 5 on inp to 7 on inn sets 10 mV} 60 640 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 300 600 0 0 {name=M20 l=6u w=6u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 320 570 0 1 {name=p82 lab=fold_n}
-C {lab_pin.sym} 280 600 0 0 {name=p83 lab=INN}
-C {lab_pin.sym} 320 630 0 1 {name=p84 lab=tail}
-C {lab_pin.sym} 320 600 0 1 {name=p85 lab=VSS}
-T {unit finger: 5 on inp to 7 on inn sets 10 mV} 360 640 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 600 600 0 0 {name=M21 l=6u w=6u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 620 570 0 1 {name=p86 lab=fold_n}
-C {lab_pin.sym} 580 600 0 0 {name=p87 lab=INN}
-C {lab_pin.sym} 620 630 0 1 {name=p88 lab=tail}
-C {lab_pin.sym} 620 600 0 1 {name=p89 lab=VSS}
-T {unit finger: 5 on inp to 7 on inn sets 10 mV} 660 640 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 900 600 0 0 {name=M22 l=6u w=6u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 920 570 0 1 {name=p90 lab=fold_n}
-C {lab_pin.sym} 880 600 0 0 {name=p91 lab=INN}
-C {lab_pin.sym} 920 630 0 1 {name=p92 lab=tail}
-C {lab_pin.sym} 920 600 0 1 {name=p93 lab=VSS}
-T {unit finger: 5 on inp to 7 on inn sets 10 mV} 960 640 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1200 600 0 0 {name=M23 l=6u w=6u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1220 570 0 1 {name=p94 lab=fold_n}
-C {lab_pin.sym} 1180 600 0 0 {name=p95 lab=INN}
-C {lab_pin.sym} 1220 630 0 1 {name=p96 lab=tail}
-C {lab_pin.sym} 1220 600 0 1 {name=p97 lab=VSS}
-T {unit finger: 5 on inp to 7 on inn sets 10 mV} 1260 640 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1500 600 0 0 {name=M24 l=6u w=6u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1520 570 0 1 {name=p98 lab=fold_n}
-C {lab_pin.sym} 1480 600 0 0 {name=p99 lab=INN}
-C {lab_pin.sym} 1520 630 0 1 {name=p100 lab=tail}
-C {lab_pin.sym} 1520 600 0 1 {name=p101 lab=VSS}
-T {unit finger: 5 on inp to 7 on inn sets 10 mV} 1560 640 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 800 0 0 {name=M30 l=1u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 770 0 1 {name=p102 lab=OUT}
-C {lab_pin.sym} -20 800 0 0 {name=p103 lab=stage}
-C {lab_pin.sym} 20 830 0 1 {name=p104 lab=sink}
-C {lab_pin.sym} 20 800 0 1 {name=p105 lab=VSS}
-T {switches the limited pull-down} 60 840 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 300 800 0 0 {name=M31 l=30u w=1.5u ng=1 m=2 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 320 770 0 1 {name=p106 lab=VCTL}
-C {lab_pin.sym} 280 800 0 0 {name=p107 lab=IB}
-C {lab_pin.sym} 320 830 0 1 {name=p108 lab=OUT}
-C {lab_pin.sym} 320 800 0 1 {name=p109 lab=VCTL}
-T {2 units: 5 nA pull-up} 360 840 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 600 800 0 0 {name=M32 l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 620 770 0 1 {name=p110 lab=OUT}
-C {lab_pin.sym} 580 800 0 0 {name=p111 lab=VSS}
-C {lab_pin.sym} 620 830 0 1 {name=p112 lab=VSS}
-C {lab_pin.sym} 620 800 0 1 {name=p113 lab=VSS}
-T {gate at vss: leaks more than m31 when ib is open} 660 840 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 900 800 0 0 {name=C1 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 900 770 0 0 {name=p114 lab=OUT}
-C {lab_pin.sym} 900 830 0 0 {name=p115 lab=VSS}
-T {wire load} 960 840 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1200 800 0 0 {name=C2 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 1200 770 0 0 {name=p116 lab=stage}
-C {lab_pin.sym} 1200 830 0 0 {name=p117 lab=VSS}
-T {wire load} 1260 840 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1500 800 0 0 {name=C3 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 1500 770 0 0 {name=p118 lab=tail}
-C {lab_pin.sym} 1500 830 0 0 {name=p119 lab=VSS}
-T {wire load} 1560 840 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 1000 0 0 {name=M33 l=20u w=1.5u ng=1 m=4 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 970 0 1 {name=p130 lab=sink}
-C {lab_pin.sym} -20 1000 0 0 {name=p131 lab=bias_n}
-C {lab_pin.sym} 20 1030 0 1 {name=p132 lab=VSS}
-C {lab_pin.sym} 20 1000 0 1 {name=p133 lab=VSS}
-T {4 units: 10 nA pull-down, twice the pull-up, so both output edges slew at 5 nA} 60 1040 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 300 1000 0 0 {name=C4 model=cap_cmim w=12e-6 l=12e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 300 970 0 0 {name=p134 lab=OUT}
-C {lab_pin.sym} 300 1030 0 0 {name=p135 lab=VSS}
-T {0.2 pF at 5 nA: about 60 us to the driver's trip point, longer than the coil's L/R, so the switch does not chatter at turn-on} 360 1040 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} 0 1300 0 0 {name=R1 w=0.5e-6 l=550e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 0 1270 0 0 {name=p160 lab=INP}
-C {lab_pin.sym} 0 1330 0 0 {name=p161 lab=inp_filtered_1}
-C {sg13g2_pr/rhigh.sym} 300 1300 0 0 {name=R2 w=0.5e-6 l=550e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 300 1270 0 0 {name=p162 lab=inp_filtered_1}
-C {lab_pin.sym} 300 1330 0 0 {name=p163 lab=inp_filtered_2}
-C {sg13g2_pr/rhigh.sym} 600 1300 0 0 {name=R3 w=0.5e-6 l=550e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 600 1270 0 0 {name=p164 lab=inp_filtered_2}
-C {lab_pin.sym} 600 1330 0 0 {name=p165 lab=inp_filtered_3}
-C {sg13g2_pr/rhigh.sym} 900 1300 0 0 {name=R4 w=0.5e-6 l=550e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 900 1270 0 0 {name=p166 lab=inp_filtered_3}
-C {lab_pin.sym} 900 1330 0 0 {name=p167 lab=inp_filtered}
-T {four 550u segments, about 6 MOhm with the cap: 30 us, which averages the ringing of the coil against the pin capacitance after each turn-off} 0 1380 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1300 1300 0 0 {name=C5 model=cap_cmim w=58e-6 l=58e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 1300 1270 0 0 {name=p168 lab=inp_filtered}
-C {lab_pin.sym} 1300 1330 0 0 {name=p169 lab=VSS}
-T {5 pF} 1360 1340 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 1600 0 0 {name=M34 l=30u w=1.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 1570 0 1 {name=p170 lab=VCTL}
-C {lab_pin.sym} -20 1600 0 0 {name=p171 lab=IB}
-C {lab_pin.sym} 20 1630 0 1 {name=p172 lab=hysteresis}
-C {lab_pin.sym} 20 1600 0 1 {name=p173 lab=VCTL}
-T {1 unit: 2.5 nA into the stage while the switch is open} 60 1640 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 300 1600 0 0 {name=M35 l=1u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 320 1570 0 1 {name=p174 lab=hysteresis}
-C {lab_pin.sym} 280 1600 0 0 {name=p175 lab=CLOSED}
-C {lab_pin.sym} 320 1630 0 1 {name=p176 lab=stage}
-C {lab_pin.sym} 320 1600 0 1 {name=p177 lab=VCTL}
-T {turn-on hysteresis: on while the driver holds the switch open, so it follows the switch itself} 360 1640 0 0 0.2 0.2 {}
+C {iopin.sym} -1900 -600 0 1 {name=p0 lab=VCTL}
+C {iopin.sym} -1900 600 0 1 {name=p1 lab=VSS}
+C {iopin.sym} -1900 -440 0 1 {name=p2 lab=IB}
+C {ipin.sym} -1900 -60 0 0 {name=p3 lab=INP}
+C {ipin.sym} -1900 -140 0 0 {name=p4 lab=INN}
+C {opin.sym} 3300 0 0 0 {name=p5 lab=OUT}
+C {ipin.sym} -1900 -220 0 0 {name=p178 lab=CLOSED}
+N -1900 -600 -1620 -600 {}
+N -1620 -600 -1420 -600 {}
+N -1420 -600 -1080 -600 {}
+N -1080 -600 1400 -600 {}
+N 1400 -600 1640 -600 {}
+N 1640 -600 1900 -600 {}
+N 1900 -600 2500 -600 {}
+N -1900 600 -1620 600 {}
+N -1620 600 -1420 600 {}
+N -1420 600 -700 600 {}
+N -700 600 1180 600 {}
+N 1180 600 1300 600 {}
+N 1300 600 1400 600 {}
+N 1400 600 1640 600 {}
+N 1640 600 1740 600 {}
+N 1740 600 2500 600 {}
+N 2500 600 2640 600 {}
+N 2640 600 2800 600 {}
+N 2800 600 2960 600 {}
+N 2960 600 3000 600 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} -1600 -520 0 1 {name=M1 l=30u w=1.5u ng=1 m=4 model=sg13_hv_pmos spiceprefix=X}
+N -1620 -550 -1620 -600 {}
+N -1620 -520 -1620 -550 {}
+N -1620 -490 -1620 -440 {}
+N -1900 -440 -1620 -440 {}
+N -1620 -440 -1540 -440 {}
+N -1540 -440 -1540 -520 {}
+N -1580 -520 -1540 -520 {}
+N -1540 -520 -1460 -520 {}
+T {diode: 4 long units take the 10 nA} -1720 -410 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} -1440 -520 0 0 {name=M2 l=30u w=1.5u ng=1 m=2 model=sg13_hv_pmos spiceprefix=X}
+N -1420 -550 -1420 -600 {}
+N -1420 -520 -1420 -550 {}
+N -1420 -490 -1420 -420 {}
+C {lab_pin.sym} -1420 -420 0 1 {name=p6 lab=bias_n}
+T {2 units: 5 nA for the nmos bias} -1400 -400 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} -1100 -520 0 0 {name=M5 l=40u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+N -1080 -550 -1080 -600 {}
+N -1080 -520 -1080 -550 {}
+N -1080 -490 -1080 -440 {}
+N -1080 -440 -1080 -420 {}
+N -1080 -440 -1160 -440 {}
+N -1160 -440 -1160 -520 {}
+N -1160 -520 -1120 -520 {}
+C {lab_pin.sym} -1080 -420 0 1 {name=p7 lab=cascode}
+T {long and narrow: cascode gate 0.7 v below vctl} -1060 -400 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} -1600 520 0 1 {name=M8 l=20u w=1.5u ng=1 m=2 model=sg13_hv_nmos spiceprefix=X}
+N -1620 550 -1620 600 {}
+N -1620 520 -1620 550 {}
+N -1620 490 -1620 440 {}
+N -1620 440 -1540 440 {}
+N -1540 440 -1540 520 {}
+N -1580 520 -1540 520 {}
+N -1540 520 -1460 520 {}
+C {lab_pin.sym} -1620 440 0 0 {name=p8 lab=bias_n}
+T {nmos diode, 2 units} -1760 565 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} -1440 520 0 0 {name=M10 l=20u w=1.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+N -1420 550 -1420 600 {}
+N -1420 520 -1420 550 {}
+N -1420 490 -1420 440 {}
+C {lab_pin.sym} -1420 440 0 1 {name=p9 lab=cascode}
+T {1 unit: 2.5 nA cascode bias} -1400 565 0 0 0.2 0.2 {}
+N -1900 -60 -1000 -60 {}
+N -1000 -60 -1000 -30 {}
+C {sg13g2_pr/rhigh.sym} -1000 0 0 1 {name=R1 w=0.5e-6 l=550e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
+N -1000 30 -1000 50 {}
+N -1000 50 -1000 70 {}
+C {lab_pin.sym} -1000 50 0 1 {name=p10 lab=inp_filtered_1}
+C {sg13g2_pr/rhigh.sym} -1000 100 0 1 {name=R2 w=0.5e-6 l=550e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
+N -1000 130 -1000 150 {}
+N -1000 150 -1000 170 {}
+C {lab_pin.sym} -1000 150 0 1 {name=p11 lab=inp_filtered_2}
+C {sg13g2_pr/rhigh.sym} -1000 200 0 1 {name=R3 w=0.5e-6 l=550e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
+N -1000 230 -1000 250 {}
+N -1000 250 -1000 270 {}
+C {lab_pin.sym} -1000 250 0 1 {name=p12 lab=inp_filtered_3}
+C {sg13g2_pr/rhigh.sym} -1000 300 0 1 {name=R4 w=0.5e-6 l=550e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
+N -1000 330 -1000 380 {}
+N -1000 380 -800 380 {}
+N -800 380 -700 380 {}
+N -700 380 -700 410 {}
+N -800 380 -800 -100 {}
+T {four 550u segments, about 6 MOhm with the cap: 30 us, which averages the ringing of the coil against the pin capacitance after each turn-off} -1560 400 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} -700 440 0 0 {name=C5 model=cap_cmim w=58e-6 l=58e-6 m=1 spiceprefix=X}
+N -700 470 -700 600 {}
+T {5 pF} -685 475 0 0 0.2 0.2 {}
+N -1900 -140 -580 -140 {}
+N -580 -140 -440 -140 {}
+N -440 -140 -300 -140 {}
+N -300 -140 -160 -140 {}
+N -160 -140 -20 -140 {}
+N -20 -140 120 -140 {}
+N 120 -140 260 -140 {}
+N -800 -100 -600 -100 {}
+N -600 -100 580 -100 {}
+N 580 -100 720 -100 {}
+N 720 -100 860 -100 {}
+N 860 -100 1000 -100 {}
+N 1000 -100 1140 -100 {}
+C {lab_wire.sym} -600 -100 0 0 {name=p13 lab=inp_filtered}
+N -540 -400 -400 -400 {}
+N -400 -400 -260 -400 {}
+N -260 -400 -120 -400 {}
+N -120 -400 20 -400 {}
+N 20 -400 160 -400 {}
+N 160 -400 300 -400 {}
+N 300 -400 1300 -400 {}
+N 1300 -400 1400 -400 {}
+C {lab_wire.sym} 1300 -400 0 0 {name=p14 lab=fold_n}
+N 540 -360 680 -360 {}
+N 680 -360 820 -360 {}
+N 820 -360 960 -360 {}
+N 960 -360 1100 -360 {}
+N 1100 -360 1300 -360 {}
+N 1300 -360 1640 -360 {}
+C {lab_wire.sym} 1300 -360 0 0 {name=p15 lab=fold_p}
+N -540 -190 -400 -190 {}
+N -400 -190 -260 -190 {}
+N -260 -190 -120 -190 {}
+N -120 -190 20 -190 {}
+N 20 -190 160 -190 {}
+N 160 -190 300 -190 {}
+N 300 -190 540 -190 {}
+N 540 -190 680 -190 {}
+N 680 -190 820 -190 {}
+N 820 -190 960 -190 {}
+N 960 -190 1100 -190 {}
+N 1100 -190 1180 -190 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} -560 -260 0 0 {name=M18 l=6u w=6u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+N -540 -290 -540 -400 {}
+N -540 -230 -540 -190 {}
+N -580 -260 -580 -140 {}
+N -540 -260 -500 -260 {}
+C {lab_pin.sym} -500 -260 0 1 {name=p16 lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} -420 -260 0 0 {name=M19 l=6u w=6u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+N -400 -290 -400 -400 {}
+N -400 -230 -400 -190 {}
+N -440 -260 -440 -140 {}
+N -400 -260 -360 -260 {}
+C {lab_pin.sym} -360 -260 0 1 {name=p17 lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} -280 -260 0 0 {name=M20 l=6u w=6u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+N -260 -290 -260 -400 {}
+N -260 -230 -260 -190 {}
+N -300 -260 -300 -140 {}
+N -260 -260 -220 -260 {}
+C {lab_pin.sym} -220 -260 0 1 {name=p18 lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} -140 -260 0 0 {name=M21 l=6u w=6u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+N -120 -290 -120 -400 {}
+N -120 -230 -120 -190 {}
+N -160 -260 -160 -140 {}
+N -120 -260 -80 -260 {}
+C {lab_pin.sym} -80 -260 0 1 {name=p19 lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 -260 0 0 {name=M22 l=6u w=6u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+N 20 -290 20 -400 {}
+N 20 -230 20 -190 {}
+N -20 -260 -20 -140 {}
+N 20 -260 60 -260 {}
+C {lab_pin.sym} 60 -260 0 1 {name=p20 lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 140 -260 0 0 {name=M23 l=6u w=6u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+N 160 -290 160 -400 {}
+N 160 -230 160 -190 {}
+N 120 -260 120 -140 {}
+N 160 -260 200 -260 {}
+C {lab_pin.sym} 200 -260 0 1 {name=p21 lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 280 -260 0 0 {name=M24 l=6u w=6u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+N 300 -290 300 -400 {}
+N 300 -230 300 -190 {}
+N 260 -260 260 -140 {}
+N 300 -260 340 -260 {}
+C {lab_pin.sym} 340 -260 0 1 {name=p22 lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 560 -260 0 1 {name=M13 l=6u w=6u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+N 540 -290 540 -360 {}
+N 540 -230 540 -190 {}
+N 580 -260 580 -100 {}
+N 540 -260 500 -260 {}
+C {lab_pin.sym} 500 -260 0 0 {name=p23 lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 700 -260 0 1 {name=M14 l=6u w=6u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+N 680 -290 680 -360 {}
+N 680 -230 680 -190 {}
+N 720 -260 720 -100 {}
+N 680 -260 640 -260 {}
+C {lab_pin.sym} 640 -260 0 0 {name=p24 lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 840 -260 0 1 {name=M15 l=6u w=6u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+N 820 -290 820 -360 {}
+N 820 -230 820 -190 {}
+N 860 -260 860 -100 {}
+N 820 -260 780 -260 {}
+C {lab_pin.sym} 780 -260 0 0 {name=p25 lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 980 -260 0 1 {name=M16 l=6u w=6u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+N 960 -290 960 -360 {}
+N 960 -230 960 -190 {}
+N 1000 -260 1000 -100 {}
+N 960 -260 920 -260 {}
+C {lab_pin.sym} 920 -260 0 0 {name=p26 lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1120 -260 0 1 {name=M17 l=6u w=6u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+N 1100 -290 1100 -360 {}
+N 1100 -230 1100 -190 {}
+N 1140 -260 1140 -100 {}
+N 1100 -260 1060 -260 {}
+C {lab_pin.sym} 1060 -260 0 0 {name=p27 lab=VSS}
+T {unit finger: 5 on inp to 7 on inn sets 10 mV} 170 -70 0 0 0.2 0.2 {}
+N 1180 -190 1180 100 {}
+N 1180 100 1180 200 {}
+N 1180 200 1180 490 {}
+C {lab_pin.sym} 1180 100 0 1 {name=p28 lab=tail}
+N 1180 200 1300 200 {}
+N 1300 200 1300 270 {}
+C {sg13g2_pr/cap_cpara.sym} 1300 300 0 0 {name=C3 model=cparasitic C=5f spiceprefix=X}
+N 1300 330 1300 600 {}
+T {wire load} 1315 320 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1160 520 0 0 {name=M9 l=20u w=1.5u ng=1 m=4 model=sg13_hv_nmos spiceprefix=X}
+N 1180 550 1180 600 {}
+N 1180 520 1180 550 {}
+C {lab_pin.sym} 1140 520 0 0 {name=p29 lab=bias_n}
+T {4 units: 10 nA tail} 1195 440 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1420 -520 0 1 {name=M4 l=30u w=1.5u ng=1 m=3 model=sg13_hv_pmos spiceprefix=X}
+N 1400 -550 1400 -600 {}
+N 1400 -520 1400 -550 {}
+N 1400 -490 1400 -400 {}
+N 1400 -400 1400 -270 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1620 -520 0 0 {name=M3 l=30u w=1.5u ng=1 m=3 model=sg13_hv_pmos spiceprefix=X}
+N 1640 -550 1640 -600 {}
+N 1640 -520 1640 -550 {}
+N 1640 -490 1640 -360 {}
+N 1640 -360 1640 -270 {}
+N 1440 -520 1520 -520 {}
+N 1520 -520 1600 -520 {}
+N 1520 -520 1520 -560 {}
+C {lab_pin.sym} 1520 -560 0 1 {name=p30 lab=IB}
+T {3 units: 7.5 nA fold, long for matching} 1420 -470 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1420 -240 0 1 {name=M7 l=2u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+N 1400 -240 1340 -240 {}
+C {lab_pin.sym} 1340 -240 0 0 {name=p31 lab=VCTL}
+N 1400 -210 1400 100 {}
+N 1400 100 1400 440 {}
+N 1400 440 1400 490 {}
+C {lab_pin.sym} 1400 100 0 0 {name=p32 lab=mirror}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1620 -240 0 0 {name=M6 l=2u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+N 1640 -240 1700 -240 {}
+C {lab_pin.sym} 1700 -240 0 1 {name=p33 lab=VCTL}
+N 1640 -210 1640 200 {}
+N 1640 200 1640 490 {}
+N 1440 -240 1520 -240 {}
+N 1520 -240 1600 -240 {}
+N 1520 -240 1520 -280 {}
+C {lab_pin.sym} 1520 -280 0 1 {name=p34 lab=cascode}
+T {cascode: folds sit 0.15 v below vctl} 1420 -190 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1420 520 0 1 {name=M12 l=40u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+N 1400 550 1400 600 {}
+N 1400 520 1400 550 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1620 520 0 0 {name=M11 l=40u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+N 1640 550 1640 600 {}
+N 1640 520 1640 550 {}
+N 1400 440 1520 440 {}
+N 1520 440 1520 520 {}
+N 1440 520 1520 520 {}
+N 1520 520 1600 520 {}
+T {2.5 nA each, long for matching} 1430 400 0 0 0.2 0.2 {}
+N 1640 200 1740 200 {}
+N 1740 200 1900 200 {}
+N 1900 200 2100 200 {}
+N 2100 200 2460 200 {}
+C {lab_wire.sym} 2100 200 0 0 {name=p35 lab=stage}
+N 1740 200 1740 270 {}
+C {sg13g2_pr/cap_cpara.sym} 1740 300 0 0 {name=C2 model=cparasitic C=5f spiceprefix=X}
+N 1740 330 1740 600 {}
+T {wire load} 1755 320 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1880 -520 0 0 {name=M34 l=30u w=1.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+N 1900 -550 1900 -600 {}
+N 1900 -520 1900 -550 {}
+N 1900 -490 1900 -420 {}
+N 1900 -420 1900 -350 {}
+C {lab_pin.sym} 1860 -520 0 0 {name=p36 lab=IB}
+C {lab_pin.sym} 1900 -420 0 1 {name=p37 lab=hysteresis}
+T {1 unit: 2.5 nA into the stage while the switch is open} 1920 -470 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1880 -320 0 0 {name=M35 l=1u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+N 1900 -290 1900 200 {}
+N 1900 -320 1960 -320 {}
+C {lab_pin.sym} 1960 -320 0 1 {name=p38 lab=VCTL}
+C {lab_pin.sym} 1860 -320 0 0 {name=p39 lab=CLOSED}
+T {turn-on hysteresis: on while the driver holds the switch open, so it follows the switch itself} 1920 -270 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2480 -520 0 0 {name=M31 l=30u w=1.5u ng=1 m=2 model=sg13_hv_pmos spiceprefix=X}
+N 2500 -550 2500 -600 {}
+N 2500 -520 2500 -550 {}
+N 2500 -490 2500 0 {}
+N 2500 0 2500 170 {}
+C {lab_pin.sym} 2460 -520 0 0 {name=p40 lab=IB}
+T {2 units: 5 nA pull-up} 2520 -470 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2480 200 0 0 {name=M30 l=1u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+N 2500 200 2560 200 {}
+C {lab_pin.sym} 2560 200 0 1 {name=p41 lab=VSS}
+N 2500 230 2500 360 {}
+N 2500 360 2500 490 {}
+C {lab_pin.sym} 2500 360 0 0 {name=p42 lab=sink}
+T {switches the limited pull-down} 2300 150 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2480 520 0 0 {name=M33 l=20u w=1.5u ng=1 m=4 model=sg13_hv_nmos spiceprefix=X}
+N 2500 550 2500 600 {}
+N 2500 520 2500 550 {}
+C {lab_pin.sym} 2460 520 0 0 {name=p43 lab=bias_n}
+T {4 units: 10 nA pull-down, twice the pull-up, so both output edges slew at 5 nA} 2060 560 0 0 0.2 0.2 {}
+N 2500 0 2640 0 {}
+N 2640 0 2800 0 {}
+N 2800 0 3000 0 {}
+N 3000 0 3300 0 {}
+N 2640 0 2640 70 {}
+C {sg13g2_pr/cap_cmim.sym} 2640 100 0 0 {name=C4 model=cap_cmim w=12e-6 l=12e-6 m=1 spiceprefix=X}
+N 2640 130 2640 600 {}
+T {0.2 pF at 5 nA: about 60 us to the driver's trip point, longer than the coil's L/R, so the switch does not chatter at turn-on} 2520 -40 0 0 0.2 0.2 {}
+N 2800 0 2800 70 {}
+C {sg13g2_pr/cap_cpara.sym} 2800 100 0 0 {name=C1 model=cparasitic C=10f spiceprefix=X}
+N 2800 130 2800 600 {}
+T {wire load} 2815 130 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2980 520 0 0 {name=M32 l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+N 3000 0 3000 490 {}
+N 2960 520 2960 600 {}
+N 3000 550 3000 600 {}
+N 3000 520 3000 550 {}
+T {gate at vss: leaks more than m31 when ib is open} 3040 440 0 0 0.2 0.2 {}
