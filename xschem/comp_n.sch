@@ -216,11 +216,6 @@ N 1180 -190 1180 100 {}
 N 1180 100 1180 200 {}
 N 1180 200 1180 490 {}
 C {lab_pin.sym} 1180 100 0 1 {name=p28 lab=tail}
-N 1180 200 1300 200 {}
-N 1300 200 1300 270 {}
-C {sg13g2_pr/cap_cpara.sym} 1300 300 0 0 {name=C3 model=cparasitic C=5f spiceprefix=X}
-N 1300 330 1300 600 {}
-T {wire load} 1315 320 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1160 520 0 0 {name=M9 l=20u w=1.5u ng=1 m=4 model=sg13_hv_nmos spiceprefix=X}
 N 1180 550 1180 600 {}
 N 1180 520 1180 550 {}
@@ -274,10 +269,6 @@ N 1740 200 1900 200 {}
 N 1900 200 2100 200 {}
 N 2100 200 2460 200 {}
 C {lab_wire.sym} 2100 200 0 0 {name=p35 lab=stage}
-N 1740 200 1740 270 {}
-C {sg13g2_pr/cap_cpara.sym} 1740 300 0 0 {name=C2 model=cparasitic C=5f spiceprefix=X}
-N 1740 330 1740 600 {}
-T {wire load} 1755 320 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1880 -520 0 0 {name=M34 l=30u w=1.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 N 1900 -550 1900 -600 {}
 N 1900 -520 1900 -550 {}
@@ -319,10 +310,6 @@ N 2640 0 2640 70 {}
 C {sg13g2_pr/cap_cmim.sym} 2640 100 0 0 {name=C4 model=cap_cmim w=12e-6 l=12e-6 m=1 spiceprefix=X}
 N 2640 130 2640 600 {}
 T {0.2 pF at 5 nA: about 60 us to the driver's trip point, longer than the coil's L/R, so the switch does not chatter at turn-on} 2520 -40 0 0 0.2 0.2 {}
-N 2800 0 2800 70 {}
-C {sg13g2_pr/cap_cpara.sym} 2800 100 0 0 {name=C1 model=cparasitic C=10f spiceprefix=X}
-N 2800 130 2800 600 {}
-T {wire load} 2815 130 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2980 520 0 0 {name=M32 l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 N 3000 0 3000 490 {}
 N 2960 520 2960 600 {}

@@ -28,10 +28,6 @@ N 620 -400 820 -400 {}
 C {lab_wire.sym} 300 -400 0 0 {name=p6 lab=high_rail}
 N -1300 -200 -1100 -200 {}
 N -1100 -200 -940 -200 {}
-N -1100 -200 -1100 -150 {}
-C {sg13g2_pr/cap_cpara.sym} -1100 -120 0 0 {name=C2 model=cparasitic C=5f spiceprefix=X}
-N -1100 -90 -1100 200 {}
-T {wire load} -1085 -95 0 0 0.2 0.2 {}
 N -900 -320 -940 -320 {}
 N -940 -320 -940 -200 {}
 N -940 -200 -940 -100 {}
@@ -100,10 +96,6 @@ N 60 -130 240 -130 {}
 N 240 -130 360 -130 {}
 N 360 -130 420 -130 {}
 C {lab_wire.sym} 360 -130 0 0 {name=p13 lab=gate}
-N 240 -130 240 -70 {}
-C {sg13g2_pr/cap_cpara.sym} 240 -40 0 0 {name=C1 model=cparasitic C=20f spiceprefix=X}
-N 240 -10 240 200 {}
-T {wire load} 255 0 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 440 -130 2 1 {name=M20 l=0.45u w=130u ng=13 m=1 model=sg13_hv_pmos spiceprefix=X}
 N 460 -130 460 -160 {}
 N 460 -160 460 -240 {}
