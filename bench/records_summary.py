@@ -1,0 +1,308 @@
+#!/usr/bin/env python3
+"""Markdown tables of the runs recorded outside CI, read from signoff's run folders and the logs kept beside them."""
+
+import argparse
+import csv
+import math
+import re
+import sys
+import tomllib
+from pathlib import Path
+
+import numpy
+
+ROOT = Path(__file__).resolve().parent.parent
+
+# every threshold sample should keep 3 mV clear of both edges of the 0 to 20 mV window
+INNER_LOW_MV = 3.0
+INNER_HIGH_MV = 17.0
+
+# the threshold decks print the low-rail case first, then the steady-rail one
+RAIL_CASES = ("low", "steady")
+
+FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
+ERROR = re.compile(r"Timestep too small|simulation\(s\) aborted|^\s*(Error|ERROR|Fatal)\b|no such vector")
+
+
+def run_log(folder):
+    """Target, command, revision, exit status and output of one run, from the log that the Makefile keeps."""
+    path = Path(f"{folder}.log")
+    try:
+        text = path.read_text(errors="replace")
+    except OSError:
+        return {"target": "", "command": "", "revision": "", "changed": [], "status": None, "text": "", "missing": True}
+    fields = dict(re.findall(r"^(target|command|revision|changed|exit): ?(.*)$", text, re.M))
+    status = fields.get("exit", "").strip()
+    return {
+        "target": fields.get("target", ""),
+        "command": fields.get("command", ""),
+        "revision": fields.get("revision", ""),
+        "changed": fields.get("changed", "").split(),
+        "status": int(status) if re.fullmatch(r"-?\d+", status) else None,
+        "text": text,
+        "missing": False,
+    }
+
+
+def state(log):
+    if log["missing"]:
+        return "not run"
+    if log["status"] is None:
+        return "still running, or stopped without an exit status"
+    return "exit 0" if log["status"] == 0 else f"exit {log['status']}"
+
+
+def heading(logs):
+    lines = []
+    for log in logs:
+        lines += [f"    make {log['target']}" if log["target"] else "    (no target recorded)",
+                  f"    {log['command']}" if log["command"] else "    (no command recorded)",
+                  f"revision {log['revision'] or 'unknown'}, {state(log)}", ""]
+        if log["changed"]:
+            lines += [f"changed in the work tree: {', '.join(log['changed'])}", ""]
+        netlists = re.findall(r"(?m)^Not a sign-off\. (.*?);", log["text"])
+        if netlists:
+            lines += [f"netlists: {netlists[-1]}", ""]
+    return lines
+
+
+def bench_lines(log):
+    """signoff's own summary of each bench point, as printed at the end of a run."""
+    return [line for line in log["text"].splitlines() if re.match(r"^[\w-]+ \S.*?: ", line)
+            and not line.startswith(("row ", "command:", "revision:", "changed:", "target:", "exit:"))]
+
+
+def table_rows(folder):
+    """Each row of signoff's spec/table.md, in its order."""
+    rows = []
+    path = Path(folder) / "spec" / "table.md"
+    if not path.exists():
+        return rows
+    for line in path.read_text().splitlines()[2:]:
+        cells = [cell.strip() for cell in re.split(r"(?<!\\)\|", line.strip().strip("|"))]
+        if len(cells) == 8:
+            rows.append(dict(zip(("about", "limit", "worst", "unit", "where", "least", "greatest", "status"), cells)))
+    return rows
+
+
+def configuration_rows(path):
+    """[[spec]] rows of a configuration and of everything it includes, keyed by the about text that table.md shows."""
+    found, pending = {}, [Path(path)]
+    while pending:
+        entry = tomllib.loads((ROOT / pending.pop()).read_text())
+        include = entry.get("include", [])
+        pending += [Path(name) for name in ([include] if isinstance(include, str) else include)]
+        for row in entry.get("spec", []):
+            found[row.get("about") or row["name"]] = row["name"]
+    return found
+
+
+def judged(folder, configuration):
+    names = configuration_rows(configuration)
+    lines = ["| Row | Limit | Worst | Unit | Where | Least | Greatest | signoff |", "|---|---|---|---|---|---|---|---|"]
+    for row in table_rows(folder):
+        name = names.get(row["about"].replace("\\|", "|"), row["about"])
+        lines.append(f"| {name} | {row['limit']} | {row['worst']} | {row['unit']} | {row['where']} | {row['least']} "
+                     f"| {row['greatest']} | {row['status']} |")
+    return lines if len(lines) > 2 else ["No row of the configuration judged these benches."]
+
+
+def printed_figures(path):
+    try:
+        text = Path(path).read_text(errors="replace")
+    except OSError:
+        return {}
+    return {name: value for name, value in (match.groups() for match in map(FIGURE.match, text.splitlines()) if match)}
+
+
+def first_error(path):
+    try:
+        for line in Path(path).read_text(errors="replace").splitlines():
+            if ERROR.search(line):
+                return line.strip()
+    except OSError:
+        return "no log"
+    return ""
+
+
+def window_count(values, low=INNER_LOW_MV, high=INNER_HIGH_MV):
+    """How many of the values that are numbers fall outside low to high."""
+    return sum(1 for value in values if math.isfinite(value) and not low <= value <= high)
+
+
+def statistics(values):
+    finite = numpy.array([value for value in values if math.isfinite(value)])
+    if len(finite) == 0:
+        return None
+    sigma = float(numpy.std(finite, ddof=1)) if len(finite) > 1 else math.nan
+    return {"least": float(finite.min()), "greatest": float(finite.max()), "mean": float(finite.mean()), "sigma": sigma}
+
+
+def point_folders(folder, bench):
+    return sorted(path for path in (Path(folder) / "spec" / bench).glob("*") if path.is_dir())
+
+
+def sample_values(point):
+    """Every threshold that one sample printed, and its ngspice stops as (rail case, time)."""
+    try:
+        text = (point / "run.log").read_text(errors="replace")
+    except OSError:
+        return [], []
+    values = [float(word) for word in re.findall(r"(?m)^threshold_mv = (\S+)$", text)]
+    stops = []
+    for block in re.split(r"(?m)^Reset re-loads circuit", text):
+        if "Timestep too small" in block:
+            when = re.search(r"Timestep too small; time = (\S+),", block)
+            case = re.search(r"no turn-off in the (\w+) rail case", block)
+            stops.append((case[1] if case else "unknown", float(when[1]) if when else math.nan))
+    return values, stops
+
+
+def thresholds(folders, configuration):
+    """Threshold statistics over every value that every sample printed, read from the samples' own logs.
+
+    signoff voids a sample whose ngspice run stopped, and then writes no values at all for the row, so the logs are
+    the only place where the other samples' values remain."""
+    logs = [run_log(folder) for folder in folders]
+    lines = ["| Bench | Corner | Samples | Values | No value | Least (mV) | Greatest (mV) | Mean (mV) | Sigma (mV) "
+             "| Outside 3 to 17 mV | signoff |",
+             "|---|---|---|---|---|---|---|---|---|---|---|"]
+    notes = []
+    for folder, log in zip(folders, logs):
+        bench, _, corner = Path(folder).name.partition(".")
+        samples = [path for path in point_folders(folder, bench) if "_sample_" in path.name]
+        values, stopped, outside = [], [], []
+        for point in samples:
+            found, stops = sample_values(point)
+            values += found
+            stopped += [(point.name, case, when) for case, when in stops]
+            outside += [(point.name, case, value) for case, value in zip(RAIL_CASES, found)
+                        if math.isfinite(value) and not INNER_LOW_MV <= value <= INNER_HIGH_MV]
+        missing = sum(not math.isfinite(value) for value in values)
+        figures = statistics(values)
+        cells = ["", "", "", ""] if figures is None else [f"{figures[name]:.2f}" for name in ("least", "greatest", "mean")] + [f"{figures['sigma']:.3f}"]
+        status = "; ".join(row["status"] for row in table_rows(folder)) or "no table"
+        lines.append(f"| {bench} | {corner} | {len(samples)} | {len(values)} | {missing} | {' | '.join(cells)} "
+                     f"| {window_count(values)} | {status} |")
+        if outside:
+            notes.append(f"{bench} at {corner}, values outside 3 to 17 mV: "
+                         + ", ".join(f"{name.rsplit('_', 1)[-1]} {case} {value:.6g} mV" for name, case, value in sorted(outside, key=lambda entry: entry[2])))
+        if stopped:
+            notes.append(f"{bench} at {corner}, rail cases stopped by ngspice with a too-small time step: "
+                         + ", ".join(f"{name.rsplit('_', 1)[-1]} {case} at {1e3 * when:.3f} ms" for name, case, when in stopped))
+    return heading(logs) + lines + [""] + [f"- {note}" for note in notes], logs
+
+
+def stopped_start(point):
+    """Start figures and cycle ends of a cold-start run that ngspice stopped, from the waveforms it wrote up to there.
+
+    signoff runs no post after a stop, so bench/cold_start_post.py is applied here to what the deck wrote."""
+    sys.path.insert(0, str(ROOT / "bench"))
+    sys.path.insert(0, str(ROOT))
+    import cold_start_post
+    from measure.waveform import WaveformError, read_wrdata
+
+    try:
+        columns = read_wrdata(point / "cold.txt", cold_start_post.SIGNALS)
+        figures = cold_start_post.start_figures(columns)
+        figures["t_end_s"] = float(columns["time"][-1])
+        return {name: f"{value:.6g}" for name, value in figures.items()}, cold_start_post.cycle_table(columns)
+    except WaveformError:
+        return {}, []
+
+
+def cold_start(folders, configuration):
+    logs = [run_log(folder) for folder in folders]
+    lines = []
+    for folder in folders:
+        points = point_folders(folder, "cold_start")
+        figures, cycles, sources = {}, {}, {}
+        for point in points:
+            if (point / "post.log").exists():
+                figures[point.name] = printed_figures(point / "post.log")
+                cycles[point.name] = [(int(cycle), float(vout), float(vaux)) for cycle, vout, vaux in re.findall(
+                    r"(?m)^cycle\s+(\d+): vout (\S+) V, vaux (\S+) V$", (point / "post.log").read_text())]
+                sources[point.name] = "post"
+            else:
+                figures[point.name], cycles[point.name] = stopped_start(point)
+                sources[point.name] = "waveforms up to the stop" if cycles[point.name] else "none"
+            figures[point.name] |= printed_figures(point / "run.log")
+            found = re.findall(r"(?m)^\.param vdd=(\S+)", (point / "run.sp").read_text()) if (point / "run.sp").exists() else []
+            figures[point.name]["vdd in the deck"] = found[-1] if found else "not found"
+        lines += ["| Figure | " + " | ".join(point.name for point in points) + " |", "|---|" + "---|" * len(points),
+                  "| read from | " + " | ".join(sources[point.name] for point in points) + " |"]
+        names = list(dict.fromkeys(name for point in points for name in figures[point.name]))
+        for name in names:
+            lines.append(f"| {name} | " + " | ".join(figures[point.name].get(name, "") for point in points) + " |")
+        lines.append("")
+        for point in points:
+            if error := first_error(point / "run.log"):
+                lines += [f"{point.name} stopped in ngspice: `{error}`", ""]
+        last = max((len(entries) for entries in cycles.values()), default=0)
+        lines += ["| Cycle | " + " | ".join(f"VOUT, VAUX (V) {point.name}" for point in points) + " |",
+                  "|---|" + "---|" * len(points)]
+        for index in range(last):
+            cells = [f"{cycles[point.name][index][1]:.4f}, {cycles[point.name][index][2]:.4f}"
+                     if index < len(cycles[point.name]) else "" for point in points]
+            lines.append(f"| {index + 1} | " + " | ".join(cells) + " |")
+        lines += [""] + judged(folder, configuration) + [""]
+    return heading(logs) + lines, logs
+
+
+def step(folders, configuration):
+    logs = [run_log(folder) for folder in folders]
+    lines = []
+    for folder in folders:
+        for point in point_folders(folder, "amplitude_step"):
+            lines += [f"Point {point.name}:", ""]
+            for attempt in sorted(point.glob("step_attempt*.log")):
+                lines.append(f"- {attempt.stem}: `{first_error(attempt)}`")
+            if (point / "step.log").exists() and (error := first_error(point / "step.log")):
+                lines.append(f"- last attempt: `{error}`")
+            lines.append("")
+            path = point / "cycles.csv"
+            if path.exists():
+                with open(path, newline="") as stream:
+                    entries = list(csv.DictReader(stream))
+                lines += ["| Cycle | Forward HS (uC) | Reverse HS (nC) | Reverse HS (%) | Forward LS (uC) | Reverse LS (nC) "
+                          "| Reverse LS (%) | Least VAUX - VOUT (V) | Highest VAUX (V) | VOUT at end (V) |",
+                          "|---|---|---|---|---|---|---|---|---|---|"]
+                for entry in entries:
+                    lines.append("| " + " | ".join(entry[name] for name in (
+                        "cycle", "forward_hs_uc", "reverse_hs_nc", "reverse_hs_pct", "forward_ls_uc", "reverse_ls_nc",
+                        "reverse_ls_pct", "headroom_least_v", "vaux_highest_v", "vout_end_v")) + " |")
+                lines.append("")
+            figures = printed_figures(point / "command.log")
+            if figures:
+                lines += ["| Figure | Value |", "|---|---|"] + [f"| {name} | {value} |" for name, value in figures.items()] + [""]
+        benches = bench_lines(run_log(folder))
+        lines += [f"    {line}" for line in benches] + [""]
+    return heading(logs) + lines, logs
+
+
+def crossings(folders, configuration):
+    logs = [run_log(folder) for folder in folders]
+    lines = []
+    for folder, log in zip(folders, logs):
+        lines += [f"### {Path(folder).name}", "", *heading([log]), *judged(folder, configuration), ""]
+        benches = bench_lines(log)
+        lines += [f"    {line}" for line in benches] + [""]
+    return lines, logs
+
+
+KINDS = {"thresholds": thresholds, "cold-start": cold_start, "step": step, "crossings": crossings}
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("kind", choices=list(KINDS))
+    parser.add_argument("--configuration", default="signoff/icerect.toml")
+    parser.add_argument("folders", nargs="+")
+    options = parser.parse_args()
+    lines, logs = KINDS[options.kind](options.folders, options.configuration)
+    print("\n".join(lines))
+    return 0 if all(log["status"] == 0 for log in logs) else 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,81 @@
+import math
+
+import pytest
+
+import records_summary
+
+
+def test_window_count_takes_both_edges_as_inside():
+    assert records_summary.window_count([3.0, 10.0, 17.0]) == 0
+    assert records_summary.window_count([2.99, 17.01, 10.0]) == 2
+
+
+def test_window_count_leaves_missing_values_to_their_own_column():
+    assert records_summary.window_count([math.nan, 8.0, 1.0]) == 1
+
+
+def test_statistics_skip_values_that_are_not_numbers():
+    figures = records_summary.statistics([4.0, math.nan, 6.0, 8.0])
+    assert figures["least"] == 4.0
+    assert figures["greatest"] == 8.0
+    assert figures["mean"] == pytest.approx(6.0)
+    assert figures["sigma"] == pytest.approx(2.0)
+
+
+STOPPED = """doAnalyses: TRAN:  Timestep too small; time = 0.000403489, timestep = 5e-18: trouble with node "vaux"
+tran simulation(s) aborted
+no turn-off in the low rail case
+threshold_mv = nan
+"""
+
+
+def write_run(folder, samples, status="0"):
+    """A signoff run folder with one log per sample; None stands for a rail case that ngspice stopped."""
+    for index, pair in enumerate(samples):
+        point = folder / "spec" / "threshold_hs" / f"ss_sample_{10001 + index}"
+        point.mkdir(parents=True)
+        cases = [STOPPED if value is None else f"threshold_mv = {value}\n" for value in pair]
+        point.joinpath("run.log").write_text("Reset re-loads circuit * run\n".join(cases))
+    (folder / "spec" / "table.md").write_text(
+        "| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |\n|---|---|---|---|---|---|---|---|\n"
+        "| COMP_1 turn-off threshold, anode minus cathode | at least 0, at most 20 |  | mV |  |  |  | not measured |\n")
+    command = f"signoff sim signoff/icerect.toml threshold_hs --corner ss --out {folder}"
+    folder.with_name(folder.name + ".log").write_text(
+        f"target: r3\ncommand: {command}\nrevision: abc1234\nchanged: \nexit: {status}\n")
+
+
+def table_row(lines):
+    row = next(line for line in lines if line.startswith("| threshold_hs |"))
+    return [cell.strip() for cell in row.strip("|").split("|")]
+
+
+def test_thresholds_count_every_value_of_every_sample(tmp_path):
+    folder = tmp_path / "threshold_hs.ss"
+    write_run(folder, [(2.5, 6.0), (7.0, 9.0)])
+    lines, logs = records_summary.thresholds([str(folder)], "signoff/icerect.toml")
+    cells = table_row(lines)
+    assert cells[:5] == ["threshold_hs", "ss", "2", "4", "0"]
+    assert cells[5:7] == ["2.50", "9.00"]
+    assert cells[9] == "1"
+    assert logs[0]["status"] == 0
+    assert logs[0]["revision"] == "abc1234"
+
+
+def test_a_stopped_rail_case_is_counted_apart_and_named(tmp_path):
+    folder = tmp_path / "threshold_hs.ss"
+    write_run(folder, [(None, 5.0), (6.0, 7.0)], status="1")
+    lines, logs = records_summary.thresholds([str(folder)], "signoff/icerect.toml")
+    cells = table_row(lines)
+    assert cells[3:7] == ["4", "1", "5.00", "7.00"]
+    assert cells[9] == "0"
+    assert any("10001 low at 0.403 ms" in line for line in lines)
+    assert logs[0]["status"] == 1
+
+
+def test_a_run_without_exit_status_reads_as_unfinished(tmp_path):
+    folder = tmp_path / "threshold_hs.ss"
+    write_run(folder, [(5.0, 6.0)])
+    log = folder.with_name(folder.name + ".log")
+    log.write_text("\n".join(line for line in log.read_text().splitlines() if not line.startswith("exit:")))
+    assert records_summary.run_log(str(folder))["status"] is None
+    assert "still running" in records_summary.state(records_summary.run_log(str(folder)))
