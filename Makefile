@@ -27,11 +27,18 @@ clean:
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 JOBS ?= $(shell nproc)
 
-# main job: the steady run at typical
-steady: setup netlists
-	signoff sim signoff/icerect.toml steady --corner tt --out build/steady
+# main job: the steady run at typical and 1.0 V peak (VDD=1.1, or a list such as VDD=0.9,1.1, runs others)
+VDD ?= 1.0
 
-test: setup netlists
+# signoff sim exits non-zero while any row of the bench stays unmeasured (model_agreement, until the model
+# exists), so the run's success is read from its values: both figures present
+steady: setup netlists layout
+	@signoff sim signoff/icerect.toml steady --corner tt --at vdd=$(VDD) --out build/steady; \
+	awk -F, '$$1 == "pce" { pce = pce " " $$3 } $$1 == "vout" { vout = vout " " $$3 } \
+	  END { if (pce == "" || vout == "") { print "steady: the run gave no PCE or VOUT" > "/dev/stderr"; exit 1 } \
+	  print "PCE =" pce " %"; print "VOUT =" vout " V" }' build/steady/spec/values.csv
+
+test: setup netlists layout
 	python3 -m pytest -q tests
 	@status=0; for config in $(CONFIGS); do signoff run $$config -j $(JOBS) || status=1; done; \
 	echo "--- signoff/pending"; cat signoff/pending; exit $$status
@@ -44,6 +51,45 @@ layout: build/layout/hs_diode.gds
 build/layout/hs_diode.gds: layout/hs_diode.tcl
 	@mkdir -p build/layout
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/hs_diode.tcl < /dev/null
+	@test -s $@
 
 # runs recorded outside CI
 records: r1-ff r3 step crossings
+
+RUNS := build/runs
+
+# one signoff run with its diff, command, revision and exit status
+define record
+	@mkdir -p $(dir $(2))
+	@echo '$(1) --out $(2)'
+	@git diff HEAD > $(2).diff
+	@{ echo 'target: $@'; echo 'command: $(1) --out $(2)'; echo "revision: $$(git rev-parse --short HEAD)"; \
+	  echo "changed: $$(git status --porcelain | cut -c4- | tr '\n' ' ')"; \
+	  $(1) --out $(2) 2>&1; echo "exit: $$?"; } > $(2).log
+endef
+
+# the longest runs, about 45 CPU minutes each
+r3:
+	$(call record,signoff sim signoff/icerect.toml threshold_hs --corner ss --samples 300 --seed 1 -j 3,$(RUNS)/r3/threshold_hs.ss)
+	$(call record,signoff sim signoff/icerect.toml threshold_hs --corner ff --samples 300 --seed 1 -j 3,$(RUNS)/r3/threshold_hs.ff)
+	$(call record,signoff sim signoff/icerect.toml threshold_ls --corner ss --samples 300 --seed 1 -j 3,$(RUNS)/r3/threshold_ls.ss)
+	$(call record,signoff sim signoff/icerect.toml threshold_ls --corner ff --samples 300 --seed 1 -j 3,$(RUNS)/r3/threshold_ls.ff)
+	python3 bench/records_summary.py thresholds $(addprefix $(RUNS)/r3/threshold_,hs.ss hs.ff ls.ss ls.ff) > $(RUNS)/r3.md
+
+# the rows with settle=1 add a second, longer start at the same point
+r1-ff:
+	$(call record,signoff sim signoff/icerect.toml cold_start --corner ff --at vdd=0.9 -j 2,$(RUNS)/r1-ff)
+	python3 bench/records_summary.py cold-start $(RUNS)/r1-ff > $(RUNS)/r1-ff.md
+
+step:
+	$(call record,signoff sim bench/records.toml amplitude_step --corner ss -j 1,$(RUNS)/step)
+	python3 bench/records_summary.py step --configuration bench/records.toml $(RUNS)/step > $(RUNS)/step.md
+
+SHORT_BENCHES := pump bias_start threshold_hs ron holdoff threshold_ls comp_p_op
+
+crossings:
+	$(call record,signoff sim bench/records.toml $(SHORT_BENCHES) --corner ss_high --samples 0 -j 2,$(RUNS)/crossings/ss_high)
+	$(call record,signoff sim bench/records.toml $(SHORT_BENCHES) --corner ff_low --samples 0 -j 2,$(RUNS)/crossings/ff_low)
+	$(call record,signoff sim bench/records.toml $(SHORT_BENCHES) --corner ss_bcs --samples 0 -j 2,$(RUNS)/crossings/ss_bcs)
+	$(call record,signoff sim bench/records.toml $(SHORT_BENCHES) --corner ff_wcs --samples 0 -j 2,$(RUNS)/crossings/ff_wcs)
+	python3 bench/records_summary.py crossings --configuration bench/records.toml $(addprefix $(RUNS)/crossings/,ss_high ff_low ss_bcs ff_wcs) > $(RUNS)/crossings.md

@@ -5,6 +5,8 @@ import os
 import sys
 from pathlib import Path
 
+import numpy
+
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from measure import metrics  # noqa: E402
@@ -12,6 +14,7 @@ from measure.waveform import WaveformError, read_wrdata, value_at, window  # noq
 
 PERIOD = 0.1
 TARGET_VOLTS = 1.3
+HEADROOM_VOLTS = 0.3
 SIGNALS = ["v(vin)", "v(vout)", "v(vaux)", "i(vout_pin)", "i(vpgnd_pin)", "v(xdut.ready)",
            "v(xdut.xhs.x2.gate)", "v(xdut.xls.x2.gate)"]
 
@@ -56,6 +59,18 @@ def cycle_table(columns):
     return ends
 
 
+def headroom_time(time, headroom, ready):
+    """Start of the stretch after READY through to the end of the run in which VAUX stays 0.3 V above VOUT."""
+    after = time >= ready
+    low = numpy.nonzero(after & (headroom <= HEADROOM_VOLTS))[0]
+    if len(low) == 0:
+        return float(ready)
+    last = low[-1]
+    if last == len(time) - 1:
+        raise WaveformError("VAUX is not 0.3 V above VOUT at the end of the run")
+    return metrics.first_crossing(time[last:], headroom[last:], HEADROOM_VOLTS, +1)
+
+
 def settle_figures(columns, figures):
     """Behaviour after READY: the output must not fall back, and neither switch may conduct in reverse."""
     if "t_ready_s" not in figures:
@@ -78,6 +93,8 @@ def settle_figures(columns, figures):
             if forward > 0:
                 worst[side] = max(worst[side], 100 * reverse / forward)
     figures["vout_fallback_mv"] = 1e3 * fallback
+    figures["t_headroom_s"] = headroom_time(time, columns["v(vaux)"] - columns["v(vout)"], figures["t_ready_s"])
+    figures["t_end_s"] = float(time[-1])
     figures["reverse_after_ready_hs_pct"] = worst["hs"]
     figures["reverse_after_ready_ls_pct"] = worst["ls"]
     figures["vaux_end_v"] = float(columns["v(vaux)"][-1])

@@ -9,6 +9,8 @@ comp_p_op: COMP_2 input pair headroom near turn-off
 * rails and bias
 vrail rail 0 pwl(0 0 100u {vaux_steady})
 rvaux rail vaux 10
+* board reservoir; behind 10 Ohm alone the driver edges stop ngspice (trouble with node vaux)
+cres vaux 0 470n
 rvctl rail vctl 10
 xbias vctl 0 vctl ib2 ready bias
 
@@ -21,6 +23,7 @@ rin in_source vin 1
 xdut vin pgnd vaux vctl 0 ib2 ready ls_diode
 
 .control
+set num_threads=1
 tran 5u 3m 0 10u uic
 let least = 10
 foreach moment 0.95m 1.95m 2.95m

@@ -12,6 +12,8 @@ holdoff: both switches held off over a cold start's reachable rails
 * rails and bias
 vrail rail_source 0 pwl(0 0 10u {rail})
 rvaux rail_source vaux 10
+* board reservoir; behind 10 Ohm alone the driver edges stop ngspice (trouble with node vaux)
+cres vaux 0 470n
 rvctl rail_source vctl 10
 xbias vctl 0 ib1 ib2 ready bias
 
@@ -41,6 +43,7 @@ xls in_ls pgnd vaux vctl 0 ib_ls en ls_diode
 .ic v(xhs.x2.gate)={rail} v(xhs.x2.high_rail)={rail}
 
 .control
+set num_threads=1
 let margin = 10
 let highest = -10
 let runs = 0

@@ -36,6 +36,7 @@ vstep3 p3_step 0 pwl(0 0 10m 2.0 {tstop/4} 2.0 {tstop/4+10m} 2.8 {tstop/2} 2.8 {
 xstep 0 0 0 p3_step aux_step 0 pump
 
 .control
+set num_threads=1
 save v(vaux) i(eaux) i(vstep)
 * every capacitor starts empty
 tran $&maxstep $&tstop 0 $&maxstep uic

@@ -11,6 +11,8 @@ ron: switch on-resistance at 0.4 mA, comparator, bias and driver running
 * rails and bias
 vrail rail 0 pwl(0 0 100u {vaux_steady})
 rvaux rail vaux 10
+* board reservoir; behind 10 Ohm alone the driver edges stop ngspice (trouble with node vaux)
+cres vaux 0 470n
 rvctl rail vctl 10
 xbias vctl 0 ib1 ib2 ready bias
 
@@ -27,6 +29,7 @@ ils vin_ls 0 0.4m
 xls vin_ls pgnd vaux vctl 0 ib2 ready ls_diode
 
 .control
+set num_threads=1
 tran 5u 1.5m uic
 let drop_hs = v(vin_hs) - v(vout)
 let drop_ls = v(pgnd) - v(vin_ls)

@@ -34,7 +34,7 @@ SWITCH_OHMS = 75.0
 THRESHOLD_VOLTS = 0.010
 
 CYCLES = 10
-MAXIMUM_STEPS = (10e-6, 7e-6, 5e-6)
+MAXIMUM_STEPS = (10e-6, 7e-6, 5e-6, 4e-6)
 MEASURED = 2
 PUMP_CYCLES = 40
 
@@ -114,14 +114,17 @@ cp2 p2 0 {PUMP_FARAD}
 cp3 vin p3 {PUMP_FARAD}
 xdut vin vout 0 pgnd vaux vctl p1 p2 p3 icerect
 .control
+set num_threads=1
 * from zero with ramped rails, as the operating point of the idle IP often fails
-tran 10u 20m 0 10u uic
+tran 10m 20m 0 10u uic
 * the first half charges the IP's own capacitors, so only the second is read
 meas tran rail_avg avg i(vrail) from=10m to=20m
 meas tran ctl_avg avg i(vctl_pin) from=10m to=20m
 let rail_na = -1e9 * rail_avg
 let ctl_na = 1e9 * ctl_avg
 print rail_na ctl_na
+* only the final state is kept: linearize resamples every node at the 10 ms print step
+linearize
 set wr_singlescale
 set wr_vecnames
 wrdata state.txt all
@@ -177,6 +180,7 @@ xpump vin p1 p2 p3 vaux 0 pump
 .ic v(vaux)={2 * output - 1.0:.4f} v(p2)={output - 0.5:.4f}
 .tran {period / 2000:.6g} {PUMP_CYCLES * period:.6g} uic
 .control
+set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option numdgt=9
@@ -230,6 +234,7 @@ xdut vin vout_ip 0 pgnd_ip vaux vctl_ip p1 p2 p3 icerect
 + v(p1)={middle + pump['p1']:.5f} v(p2)={pump['p2']:.5f} v(p3)={middle + pump['p3']:.5f}
 
 .control
+set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option numdgt=9

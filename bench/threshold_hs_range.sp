@@ -13,6 +13,8 @@ threshold_hs_range: COMP_1 turn-off threshold with the input above its own rail
 * rails and bias
 vrail rail_source 0 pwl(0 0 100u {rail})
 rvaux rail_source vaux 10
+* board reservoir; behind 10 Ohm alone the driver edges stop ngspice (trouble with node vaux)
+cres vaux 0 470n
 rvctl rail_source vctl 10
 xbias vctl 0 ib1 vctl ready bias
 
@@ -25,6 +27,7 @@ rin in_source vin 1
 xdut vin vout vaux vctl 0 ib1 ready hs_diode
 
 .control
+set num_threads=1
 set names = ( threshold_low_mv threshold_high_mv )
 set currents = ( reverse_low_ua reverse_high_ua )
 set offsets = ( 0.2 0.8 )

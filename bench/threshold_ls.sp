@@ -12,6 +12,8 @@ threshold_ls: COMP_2 turn-off threshold, anode minus cathode, at two rails
 * rails and bias
 vrail rail 0 pwl(0 0 100u {rail})
 rvaux rail vaux 10
+* board reservoir; behind 10 Ohm alone the driver edges stop ngspice (trouble with node vaux)
+cres vaux 0 470n
 rvctl rail vctl 10
 xbias vctl 0 vctl ib2 ready bias
 
@@ -24,6 +26,7 @@ rin in_source vin 1
 xdut vin pgnd vaux vctl 0 ib2 ready ls_diode
 
 .control
+set num_threads=1
 set rails = ( low steady )
 let case = 0
 foreach rail $rails

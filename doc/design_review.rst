@@ -140,3 +140,61 @@ A second reading of the plan found three more cases. Each was run on the schemat
      - Both threshold decks run each sample at two rails, VOUT + 0.3 V and the settled rail of the steady
        run, and every value is judged.
      - threshold_hs and threshold_ls, 30 samples at tt, ss and ff.
+
+Review of the first circuit
+---------------------------
+
+The first whole circuit was read as netlists and waveforms and run again on a clean clone. The cases below
+needed a change to the circuit or a bench, and each is shown by the run named beside it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 12 26 22
+
+   * - Tag
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - C1
+     - ``steady`` at tt: the high-side gate toggled 6 times a cycle and the low side 10. After turn-off at
+       about 0.14 mA the open coil shows about 14 mV of V_AK, above the turn-off threshold, and each re-close
+       started with a reverse spike of about 0.1 mA.
+     - minor for PCE, costs CPU time
+     - Turn-on hysteresis in each comparator: one or two units of the IB mirror are pushed into the first
+       stage while the switch is open, which moves the turn-on threshold to 30 to 41 mV and leaves the
+       turn-off threshold in place. The hysteresis is switched by the driver's first inverter (port CLOSED),
+       because a version switched by the slewing comparator output was still on when the switch closed and
+       made the low side chatter at turn-on.
+     - Rows chatter_hs and chatter_ls (at most 2.5 transitions a cycle, 2 for one closing and one opening)
+       at every corner in ``steady``.
+   * - C2
+     - comp_n.sch and switch_hs.sch were grids of devices joined by net labels, with no wires.
+     - hinders review and layout
+     - Both are redrawn by hand with supplies at top and bottom and signal from left to right. The other four
+       schematics follow.
+     - The sorted netlists before and after the redraw, compared once and found equal device for device.
+   * - C3
+     - ``steady``'s idle-load run wrote every node of a 20 ms run (35 MB a corner) to read one point.
+     - minor
+     - The run resamples its nodes at 10 ms with linearize and writes three rows.
+     - ``steady`` at any corner. The currents agreed to the printed digit and the final node voltages within
+       0.1 mV with the old run at ss.
+   * - C6
+     - ``holdoff`` at ss, VOUT = VCTL = 0.6 V: with VAUX and VOUT equal neither selector of high_rail
+       conducts, high_rail sat 113 mV below both, and the PMOS gate followed it (row holdoff_p, -0.114 V).
+       With VOUT at 0.3 V, high_rail first discharged into VOUT during the 10 us rail step and came back
+       only through a selector with 0.3 V of gate drive, so the gate sat 98 mV below VOUT.
+     - blocks holdoff_p
+     - The selectors are 10u wide in place of 2u, so their source junctions hold high_rail within 40 mV of
+       equal rails against the switch gate's leakage, and the high-rail capacitor returns to VAUX in place of
+       VSS, so high_rail is lifted with every rail step.
+     - Row holdoff_p at ss and ff.
+   * - C7
+     - ``cold_start`` with settle=1 at 1.1 V ran to 2 s only to cover the phase after READY, and stopped in
+       ngspice at 0.43 s (tt) and 0.38 s (ff).
+     - blocks the start rows
+     - The deck runs a cycle at a time and ends three whole cycles after VAUX has risen 0.3 V above VOUT
+       after READY. The post script prints that time (t_headroom_s) and fails if the run ends with VAUX
+       within 0.3 V of VOUT.
+     - Rows start_fallback, start_reverse_hs and start_reverse_ls at tt and ff.

@@ -174,7 +174,7 @@ foreach bus {-4.9 -4.1 -1.4 1.4} {
 set mirror_order {D XM1 XM2 XM31 XM1 XM3 XM4 XM4 XM34 XM3 XM3 XM4 XM1 XM31 XM2 XM1 D}
 set mirror_roles {
     XM1 {IB IB VCTL} XM2 {bias_n IB VCTL} XM3 {fold_p IB VCTL} XM4 {fold_n IB VCTL}
-    XM31 {OUT IB VCTL} XM34 {hysteresis IB VCTL} D {VCTL VCTL VCTL}
+    XM31 {OUT IB VCTL} XM34 {hysteresis IB stage} D {VCTL VCTL VCTL}
 }
 
 set x 97.0
@@ -187,6 +187,8 @@ set buses [dict create VCTL [list [expr {$x + 15.7}] [expr {$x + 16.3}]]]
 foreach net {OUT hysteresis bias_n fold_p fold_n} offset {16.0 16.8 17.6 18.4 19.2} {
     dict set buses $net [expr {$x - $offset}]
 }
+# XM34 feeds the stage from its right-hand side, in metal3 past the VCTL bar
+dict set buses stage [expr {$x + 15.19}]
 column [mos pmos 1.5 30] 1.5 30 $x $y 2.64 $rows $buses [dict create IB $x] \
     [list [expr {$x - 20.43}] [expr {$x + 16.13}]]
 set top [expr {$y + 2.64 * 16}]
@@ -205,7 +207,12 @@ set buses [dict create fold_p [expr {$x - 18.4}] fold_n [expr {$x - 19.2}] hyste
     stage 102.1 mirror 102.9]
 column [mos pmos 4 2] 4 2 100.0 52.9 5.2 {{stage cascode fold_p} {mirror cascode fold_n}} $buses \
     [dict create cascode 100.0] {} 1
-column [mos pmos 0.5 1] 0.5 1 100.0 61.5 0 {{stage closed hysteresis}} $buses [dict create closed 100.0] {} 1
+# the hysteresis switch sits on the supply side of XM34, so its gate edge does not kick the stage
+column [mos pmos 0.5 1] 0.5 1 100.0 61.5 0 {{VCTL closed hysteresis}} \
+    [dict create hysteresis [expr {$x - 16.8}] VCTL {112.7 113.3}] [dict create closed 100.0] {} 1
+rect m3 [expr {$x + 14.99}] 23.42 [expr {$x + 15.39}] 51.2
+rect m3 101.9 50.8 [expr {$x + 15.39}] 51.2
+rect m3 101.9 50.8 102.3 52.9
 via via2 84.0 48.87 0.1
 rect m3 99.8 48.6 100.2 60.47
 rect nwell 71.0 [expr {$top + 2.3}] [expr {$x + 16.9}] 63.3

@@ -114,3 +114,20 @@ def test_settle_without_ready_fails():
     figures = start_figures(columns)
     with pytest.raises(WaveformError):
         settle_figures(columns, figures)
+
+
+def test_settle_headroom_time_known_answer():
+    # VAUX = 2t passes VOUT + 0.3 V = 1.6 V at 0.8 s, after the dip that the high side's lift makes
+    columns = cold_columns()
+    figures = start_figures(columns)
+    settle_figures(columns, figures)
+    assert figures["t_headroom_s"] == pytest.approx(0.8, abs=1e-3)
+    assert figures["t_end_s"] == pytest.approx(2.0)
+
+
+def test_settle_headroom_short_at_end_fails():
+    columns = cold_columns()
+    columns["v(vaux)"] = numpy.minimum(columns["v(vaux)"], columns["v(vout)"] + 0.2)
+    figures = start_figures(columns)
+    with pytest.raises(WaveformError):
+        settle_figures(columns, figures)

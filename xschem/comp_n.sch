@@ -269,20 +269,20 @@ N 1740 200 1900 200 {}
 N 1900 200 2100 200 {}
 N 2100 200 2460 200 {}
 C {lab_wire.sym} 2100 200 0 0 {name=p35 lab=stage}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1880 -520 0 0 {name=M34 l=30u w=1.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1880 -520 0 0 {name=M35 l=1u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 N 1900 -550 1900 -600 {}
 N 1900 -520 1900 -550 {}
 N 1900 -490 1900 -420 {}
 N 1900 -420 1900 -350 {}
-C {lab_pin.sym} 1860 -520 0 0 {name=p36 lab=IB}
+C {lab_pin.sym} 1860 -520 0 0 {name=p36 lab=CLOSED}
 C {lab_pin.sym} 1900 -420 0 1 {name=p37 lab=hysteresis}
-T {1 unit: 2.5 nA into the stage while the switch is open} 1920 -470 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1880 -320 0 0 {name=M35 l=1u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {turn-on hysteresis, on while the driver holds the switch open. It sits on the supply side, so its gate edge does not kick the stage} 1920 -470 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1880 -320 0 0 {name=M34 l=30u w=1.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 N 1900 -290 1900 200 {}
 N 1900 -320 1960 -320 {}
 C {lab_pin.sym} 1960 -320 0 1 {name=p38 lab=VCTL}
-C {lab_pin.sym} 1860 -320 0 0 {name=p39 lab=CLOSED}
-T {turn-on hysteresis: on while the driver holds the switch open, so it follows the switch itself} 1920 -270 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1860 -320 0 0 {name=p39 lab=IB}
+T {1 unit: 2.5 nA into the stage while the switch is open} 1920 -270 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2480 -520 0 0 {name=M31 l=30u w=1.5u ng=1 m=2 model=sg13_hv_pmos spiceprefix=X}
 N 2500 -550 2500 -600 {}
 N 2500 -520 2500 -550 {}

@@ -153,14 +153,14 @@ C {lab_pin.sym} 1300 1270 0 0 {name=p168 lab=inn_filtered}
 C {lab_pin.sym} 1300 1330 0 0 {name=p169 lab=VSS}
 T {5 pF} 1360 1340 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 1600 0 0 {name=M36 l=30u w=1.5u ng=1 m=2 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 1570 0 1 {name=p170 lab=VCTL}
+C {lab_pin.sym} 20 1570 0 1 {name=p170 lab=hysteresis}
 C {lab_pin.sym} -20 1600 0 0 {name=p171 lab=IB}
-C {lab_pin.sym} 20 1630 0 1 {name=p172 lab=hysteresis}
+C {lab_pin.sym} 20 1630 0 1 {name=p172 lab=stage}
 C {lab_pin.sym} 20 1600 0 1 {name=p173 lab=VCTL}
 T {2 units: 5 nA into the stage while the switch is open} 60 1640 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 300 1600 0 0 {name=M37 l=1u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 320 1570 0 1 {name=p174 lab=hysteresis}
+C {lab_pin.sym} 320 1570 0 1 {name=p174 lab=VCTL}
 C {lab_pin.sym} 280 1600 0 0 {name=p175 lab=CLOSED}
-C {lab_pin.sym} 320 1630 0 1 {name=p176 lab=stage}
+C {lab_pin.sym} 320 1630 0 1 {name=p176 lab=hysteresis}
 C {lab_pin.sym} 320 1600 0 1 {name=p177 lab=VCTL}
-T {turn-on hysteresis: on while the driver holds the switch open, so it follows the switch itself} 360 1640 0 0 0.2 0.2 {}
+T {turn-on hysteresis, on while the driver holds the switch open. It sits on the supply side, so its gate edge does not kick the stage} 360 1640 0 0 0.2 0.2 {}

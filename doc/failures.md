@@ -27,7 +27,10 @@ Each entry gives what went wrong, its cause and the fix.
 - In the whole circuit the high-side switch chattered at each turn-on with a period of about 60 us. At turn-on V_AK collapses to zero while the coil current builds with L/R of about 9 us, and the comparator reacted faster than that. Each comparator output now slews at 5 nA into 0.2 pF (a 10 nA limit on the pull-down, twice the pull-up), so a dip shorter than about 60 us does not reach the driver.
 - After each turn-off the coil current charges the small capacitance of VIN, and V_AK rang at about 240 kHz with peaks of +150 mV. The comparator followed the ringing and toggled every 12 us for up to 8 ms per edge, which also made the steady run far too slow. The VIN input of each comparator now goes through a 30 us RC filter (6 MOhm of rhigh and 5 pF of MIM). The cathode side of COMP_1 (VOUT) is stiff and needs none.
 - A comparator output left high at power-up took up to 165 us to settle after the bias came up, while READY rose 5 to 30 us after the rail, so both switches turned on briefly with reverse voltage across them. READY now rises on a quarter of IB into 1.35 pF, about 0.3 ms after the bias, and holdoff reads the gates over the whole run from 20 us on.
-- With VOUT at VCTL + 0.8 V the PMOS switch cannot be held off, because its gate can rise only to VAUX. threshold_hs_range shows it; the fix (the switch-off level taken from the higher of VAUX and VOUT) is not built.
+- With VOUT at VCTL + 0.8 V the PMOS switch could not be held off, because its gate could rise only to VAUX. threshold_hs_range showed it. The last stage of the high-side driver now runs from high_rail, the higher of VAUX and VOUT, taken by a cross-coupled PMOS pair in switch_hs.
+- Both switches closed again after each turn-off (6 gate transitions a cycle on the high side and 10 on the low side at tt). After turn-off at about 0.14 mA the open coil shows V_AK = I (R_on + 40 Ohm), about 14 mV, above the 6 to 11 mV turn-off threshold. Each comparator now adds turn-on hysteresis, a unit of the IB mirror (2.5 nA in COMP_1, 5 nA in COMP_2) pushed into the first-stage output while the switch is open, which puts the turn-on threshold at 30 to 41 mV and leaves the turn-off threshold where it was.
+- The first cut of that hysteresis was switched by the comparator's own output. The output slews for about 100 us and the driver flips near mid-rail, so the hysteresis was still on when the switch closed. The closed switch pulled V_AK from the 35 mV turn-on level to about 22 mV, below the turn-on level, and the low side toggled ten times at each turn-on (ss). The hysteresis is now switched by the driver's own first inverter (CLOSED, a new port of each switch and comparator), so it follows the switch exactly.
+- holdoff_p missed at -0.114 V at ss. With VAUX and VOUT equal, neither selector of high_rail conducts, and the rail sat 113 mV below them, held up only by the selectors' source junctions against the switch gate's leakage. Selectors of 10u in place of 2u lift it to 40 mV below. After the bench's 10 us rail step with VOUT at 0.3 V, high_rail had first discharged into VOUT and then recovered only through a selector at 0.3 V of gate drive, and the gate sat 98 mV below VOUT. The high-rail capacitor now returns to VAUX in place of VSS, so high_rail is lifted with every rail step, and holdoff_p reads +0.235 V at ss and -0.005 V at ff on the schematic.
 
 ## benches
 
