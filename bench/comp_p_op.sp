@@ -9,9 +9,9 @@ comp_p_op: COMP_2 input pair headroom near turn-off
 * rails and bias
 vrail rail 0 pwl(0 0 100u {vaux_steady})
 rvaux rail vaux 10
-* board reservoir; behind 10 Ohm alone the driver edges stop ngspice (trouble with node vaux)
+* board reservoir, with VCTL taken from it as on the board; behind 10 Ohm alone the driver edges stop ngspice
 cres vaux 0 470n
-rvctl rail vctl 10
+rvctl vaux vctl 10
 xbias vctl 0 vctl ib2 ready bias
 
 * cathode stepped through -50, -10 and +20 mV, 1 ms each

@@ -12,9 +12,9 @@ holdoff: both switches held off over a cold start's reachable rails
 * rails and bias
 vrail rail_source 0 pwl(0 0 10u {rail})
 rvaux rail_source vaux 10
-* board reservoir; behind 10 Ohm alone the driver edges stop ngspice (trouble with node vaux)
+* board reservoir, with VCTL taken from it as on the board; behind 10 Ohm alone the driver edges stop ngspice
 cres vaux 0 470n
-rvctl rail_source vctl 10
+rvctl vaux vctl 10
 xbias vctl 0 ib1 ib2 ready bias
 
 * open_bias=1 leaves both comparators without current and ties EN high

@@ -11,9 +11,9 @@ ron: switch on-resistance at 0.4 mA, comparator, bias and driver running
 * rails and bias
 vrail rail 0 pwl(0 0 100u {vaux_steady})
 rvaux rail vaux 10
-* board reservoir; behind 10 Ohm alone the driver edges stop ngspice (trouble with node vaux)
+* board reservoir, with VCTL taken from it as on the board; behind 10 Ohm alone the driver edges stop ngspice
 cres vaux 0 470n
-rvctl rail vctl 10
+rvctl vaux vctl 10
 xbias vctl 0 ib1 ib2 ready bias
 
 * high side: 0.4 mA pushed into the anode, cathode held at the output level

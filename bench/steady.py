@@ -98,7 +98,7 @@ def run_ngspice(deck, name, folder):
     return text
 
 
-def load_current(header, netlist, vdd, output, rail, folder):
+def load_current(header, netlist, vdd, output, rail, folder, step=10e-6):
     """Current from the auxiliary rail into the idle IP (both switches open), read late in a transient from zero."""
     deck = f"""* idle load of the auxiliary rail
 .include {header}
@@ -116,7 +116,7 @@ xdut vin vout 0 pgnd vaux vctl p1 p2 p3 icerect
 .control
 set num_threads=1
 * from zero with ramped rails, as the operating point of the idle IP often fails
-tran 10m 20m 0 10u uic
+tran 10m 20m 0 {step:.3g} uic
 * the first half charges the IP's own capacitors, so only the second is read
 meas tran rail_avg avg i(vrail) from=10m to=20m
 meas tran ctl_avg avg i(vctl_pin) from=10m to=20m
@@ -157,6 +157,17 @@ def node_card(card, values):
         words = " ".join(f"v({name})={value:.6g}" for name, value in values[start:start + 6])
         lines.append((f"{card} " if start == 0 else "+ ") + words)
     return "\n".join(lines)
+
+
+def idle_run(header, netlist, vdd, output, rail, folder):
+    """The idle load run, tried again at another maximum step where ngspice stops as the bias starts."""
+    for attempt, step in enumerate(MAXIMUM_STEPS, 1):
+        try:
+            return load_current(header, netlist, vdd, output, rail, folder, step)
+        except SimulationError as error:
+            if "Timestep too small" not in str(error) or attempt == len(MAXIMUM_STEPS):
+                raise
+            (folder / "load.log").rename(folder / f"load_attempt{attempt}.log")
 
 
 def pump_precharge(header, netlist, vdd, frequency, output, load, rail, folder):
@@ -206,6 +217,9 @@ def steady_deck(header, netlist, vdd, frequency, output, pump, state, step, cold
 .include {header}
 .include {netlist}
 .include {ROOT}/spice/icerect.spice
+
+* the Schottky diodes' internal nodes sit at pA and uV, where the default tolerances stopped runs at switch edges
+.option abstol=1e-11 vntol=1e-5
 
 * harvester
 vemf emf vmid sin(0 {vdd} {frequency})
@@ -291,7 +305,7 @@ def run_steady(header, netlist, vdd, frequency, folder, tag):
     rail = min(2 * output - 1.0, 3.2)
     # the load and the rail depend on each other through the clamp, so the pair is settled twice
     for _ in range(2):
-        load, state = load_current(header, netlist, vdd, output, rail, folder)
+        load, state = idle_run(header, netlist, vdd, output, rail, folder)
         pump = pump_precharge(header, netlist, vdd, frequency, output, load, rail, folder)
         rail = pump["vaux"]
     # ngspice can stop with a too-small time step where a switch edge commutates the coil current into a pump

@@ -15,9 +15,9 @@ threshold_hs: COMP_1 turn-off threshold, anode minus cathode, at two rails
 * rails and bias
 vrail rail 0 pwl(0 0 100u {rail})
 rvaux rail vaux 10
-* board reservoir; behind 10 Ohm alone the driver edges stop ngspice (trouble with node vaux)
+* board reservoir, with VCTL taken from it as on the board; behind 10 Ohm alone the driver edges stop ngspice
 cres vaux 0 470n
-rvctl rail vctl 10
+rvctl vaux vctl 10
 xbias vctl 0 ib1 vctl ready bias
 
 * output held at its operating level, anode held above the turn-on threshold, then ramped down at 15 mV/ms

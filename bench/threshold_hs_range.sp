@@ -13,9 +13,9 @@ threshold_hs_range: COMP_1 turn-off threshold with the input above its own rail
 * rails and bias
 vrail rail_source 0 pwl(0 0 100u {rail})
 rvaux rail_source vaux 10
-* board reservoir; behind 10 Ohm alone the driver edges stop ngspice (trouble with node vaux)
+* board reservoir, with VCTL taken from it as on the board; behind 10 Ohm alone the driver edges stop ngspice
 cres vaux 0 470n
-rvctl rail_source vctl 10
+rvctl vaux vctl 10
 xbias vctl 0 ib1 vctl ready bias
 
 * output above the rail, anode held above the turn-on threshold, then ramped down at 15 mV/ms

@@ -12,9 +12,9 @@ threshold_ls: COMP_2 turn-off threshold, anode minus cathode, at two rails
 * rails and bias
 vrail rail 0 pwl(0 0 100u {rail})
 rvaux rail vaux 10
-* board reservoir; behind 10 Ohm alone the driver edges stop ngspice (trouble with node vaux)
+* board reservoir, with VCTL taken from it as on the board; behind 10 Ohm alone the driver edges stop ngspice
 cres vaux 0 470n
-rvctl rail vctl 10
+rvctl vaux vctl 10
 xbias vctl 0 vctl ib2 ready bias
 
 * source held at ground, cathode held below the turn-on threshold, then ramped up at 15 mV/ms

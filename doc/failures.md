@@ -30,9 +30,13 @@ Each entry gives what went wrong, its cause and the fix.
 - With VOUT at VCTL + 0.8 V the PMOS switch could not be held off, because its gate could rise only to VAUX. threshold_hs_range showed it. The last stage of the high-side driver now runs from high_rail, the higher of VAUX and VOUT, taken by a cross-coupled PMOS pair in switch_hs.
 - Both switches closed again after each turn-off (6 gate transitions a cycle on the high side and 10 on the low side at tt). After turn-off at about 0.14 mA the open coil shows V_AK = I (R_on + 40 Ohm), about 14 mV, above the 6 to 11 mV turn-off threshold. Each comparator now adds turn-on hysteresis, a unit of the IB mirror (2.5 nA in COMP_1, 5 nA in COMP_2) pushed into the first-stage output while the switch is open, which puts the turn-on threshold at 30 to 41 mV and leaves the turn-off threshold where it was.
 - The first cut of that hysteresis was switched by the comparator's own output. The output slews for about 100 us and the driver flips near mid-rail, so the hysteresis was still on when the switch closed. The closed switch pulled V_AK from the 35 mV turn-on level to about 22 mV, below the turn-on level, and the low side toggled ten times at each turn-on (ss). The hysteresis is now switched by the driver's own first inverter (CLOSED, a new port of each switch and comparator), so it follows the switch exactly.
+- With the hysteresis switch between its current source and the first-stage output, the switch's gate edge at each turn-on (CLOSED rising in nanoseconds) coupled charge into the stage node, the wrong way for the decision just made, while the driver chain sat at its trip point. In the 50 Hz steady run at tt, 1.1 V this stopped ngspice at almost every high-side turn-on (6 of 12 runs of 0.1 s with maximum steps of 3.5 to 9.5 us). The switch now sits on the supply side of its current source, so its gate edge lands on a node that the current source isolates from the stage, and the same 12 runs all finished.
 - holdoff_p missed at -0.114 V at ss. With VAUX and VOUT equal, neither selector of high_rail conducts, and the rail sat 113 mV below them, held up only by the selectors' source junctions against the switch gate's leakage. Selectors of 10u in place of 2u lift it to 40 mV below. After the bench's 10 us rail step with VOUT at 0.3 V, high_rail had first discharged into VOUT and then recovered only through a selector at 0.3 V of gate drive, and the gate sat 98 mV below VOUT. The high-rail capacitor now returns to VAUX in place of VSS, so high_rail is lifted with every rail step, and holdoff_p reads +0.235 V at ss and -0.005 V at ff on the schematic.
 
 ## benches
+
+- Long transient runs stop with 'Timestep too small' at a switch edge, most often naming the main diode of a pump Schottky. A 0.1 s run of the steady deck at 50 Hz, tt and 1.1 V peak, repeated at twelve maximum steps from 3.5 to 9.5 us, was the test case, with abstol 1e-11 and vntol 1e-5 already added to the options. Failing runs: 6 of 12 as it stood, 8 of 12 with reltol 1e-3, 7 of 12 with reltol 3e-4, 5 of 12 with trtol 1, 3 of 12 with gmin 1e-11, 4 of 12 with the KLU solver, 2 and 3 of 12 with 0.1 Ohm of series resistance in every board capacitor, 8 of 12 with 1 Ohm, 6 and 7 of 12 with a slower switch-gate pull-down, and 0 of 12 with the hysteresis switch moved to the supply side (above). The options keep abstol 1e-11 and vntol 1e-5. abstol alone let three shorter failing steady runs (tt, ss, ff) finish, and the two loosen the test only for currents below 100 nA and nodes below 0.1 V. ngspice also ran two threads per run by default, which made a failure time irreproducible from one run to the next. Every deck now sets num_threads=1.
+- The threshold decks stopped in about 1.5% of their mismatch runs (35 of 2400 in the 300-sample runs), with 'trouble with node vaux' while the rail and READY came up or at the turn-off. VAUX was fed through 10 Ohm alone. Each block deck now holds the board's 470 nF reservoir on VAUX, and twelve of the failing samples rerun with it all finished.
 
 - xschem exits with status 10 when its netlister finds a problem, such as a port label that nothing connects to, while still writing a netlist. The Makefile lets that status fail the build.
 - The operating point of the whole IP fails gmin and source stepping, and ngspice's transient fallback then drops the .ic values, so the first steady runs started from an output of 0.4 V in place of 1.85 V. steady now reads the IP's node voltages at the end of an idle run and gives them as .nodeset, after which the operating point converges with the precharge held, and it fails if the fallback is ever taken.
