@@ -31,13 +31,18 @@ def replace_once(text, pattern, replacement):
 
 def step_deck(header, netlist, vdd, output, pump, state, step, cold):
     period = 1 / FREQUENCY
-    deck = steady.steady_deck(header, netlist, vdd, FREQUENCY, output, pump, state, step, cold)
+    start = steady.precharge_card(output, pump, state, cold)
+    deck = steady.steady_deck(header, netlist, vdd, FREQUENCY, start, step, cold, BEFORE + AFTER)
     deck = replace_once(deck, r"\A\*.*$", f"* icerect amplitude step, {vdd:g} to {FINAL_PEAK:g} V peak at {FREQUENCY:g} Hz")
     # the added source starts after whole periods, so the step falls on a rising zero crossing of the EMF
     deck = replace_once(deck, r"^vemf emf vmid (.*)$",
                         rf"vemf emf_base vmid \1\n"
                         f"vstep emf emf_base sin(0 {FINAL_PEAK - vdd:.6g} {FREQUENCY:g} {BEFORE * period:.6g})")
-    return replace_once(deck, r"^tran 1u \S+ 0 ", f"tran 1u {(BEFORE + AFTER) * period:.6g} 0 ")
+    # one run of all the cycles, which keeps only the saved signals and no final state
+    deck = replace_once(deck, r"^tran \S+ \S+ 0 ", f"save {' '.join(steady.SAVED)}\ntran 1u {(BEFORE + AFTER) * period:.6g} 0 ")
+    deck = replace_once(deck, r"^\* every node at the end of the run.*\n", "")
+    deck = replace_once(deck, r"^linearize\n", "")
+    return replace_once(deck, r"^wrdata state.txt all\n", "")
 
 
 def settle(header, netlist, vdd, folder):
@@ -45,7 +50,7 @@ def settle(header, netlist, vdd, folder):
     output = steady.doubler_balance(vdd, FREQUENCY)
     rail = min(2 * output - 1.0, 3.2)
     for _ in range(2):
-        load, state = steady.load_current(header, netlist, vdd, output, rail, folder)
+        load, state = steady.idle_run(header, netlist, vdd, output, rail, folder)
         pump = steady.pump_precharge(header, netlist, vdd, FREQUENCY, output, load, rail, folder)
         rail = pump["vaux"]
     return output, pump, state
@@ -112,6 +117,7 @@ def main():
 
     period = 1 / FREQUENCY
     try:
+        steady.use_gate_names(netlist)
         attempt, step, output, pump, columns = run_step(header, netlist, vdd, folder)
         cycles = [cycle_figures(columns, index * period, (index + 1) * period) for index in range(BEFORE + AFTER)]
     except (steady.SimulationError, WaveformError) as error:

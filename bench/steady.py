@@ -38,12 +38,15 @@ MAXIMUM_STEPS = (10e-6, 7e-6, 5e-6, 4e-6)
 MEASURED = 2
 PUMP_CYCLES = 40
 
-# inner nets of the drawn core, as named in the schematics
+# switch gates, as named in the schematics; an extracted core is flat, with x2_gate in place of x2.gate
 GATE_HS = "xdut.xhs.x2.gate"
 GATE_LS = "xdut.xls.x2.gate"
+BOARD = ["v(vin)", "v(vmid)", "v(vout)", "v(vaux)", "v(p1)", "v(p2)", "v(p3)",
+         "i(vcoil_pin)", "i(vout_pin)", "i(vpgnd_pin)", "i(vctl_pin)"]
+SAVED = BOARD + [f"v({GATE_HS})", f"v({GATE_LS})"]
 
-SAVED = ["v(vin)", "v(vmid)", "v(vout)", "v(vaux)", "v(p1)", "v(p2)", "v(p3)",
-         "i(vcoil_pin)", "i(vout_pin)", "i(vpgnd_pin)", "i(vctl_pin)", f"v({GATE_HS})", f"v({GATE_LS})"]
+# nodes that a cycle's operating point solves afresh: the coil, whose current is near zero at the cycle boundary
+FREE = {"emf", "coil_r", "coil"}
 
 
 CPU_SECONDS = {}
@@ -207,13 +210,20 @@ wrdata pump.txt v(vin) v(p1) v(p2) v(p3) v(vaux)
     return {"p1": at["v(p1)"] - at["v(vin)"], "p2": at["v(p2)"], "p3": at["v(p3)"] - at["v(vin)"], "vaux": at["v(vaux)"]}
 
 
-def steady_deck(header, netlist, vdd, frequency, output, pump, state, step, cold):
-    period = 1 / frequency
+def precharge_card(output, pump, state, cold):
+    """Initial state of the first cycle: the closed-form precharge, with the idle state of the IP's own nodes."""
     middle = output / 2
-    saved = " ".join(SAVED)
     # either the idle state guides the operating point, or, where that fails, it is the initial state itself
     start = node_card(".ic", state) if cold else node_card(".nodeset", state)
-    return f"""* icerect steady state, {CYCLES} cycles at {frequency:g} Hz
+    return f"""{start}
+.ic v(vout)={output:.5f} v(vmid)={middle:.5f} v(vin)={middle:.5f} v(vaux)={pump['vaux']:.5f}
++ v(p1)={middle + pump['p1']:.5f} v(p2)={pump['p2']:.5f} v(p3)={middle + pump['p3']:.5f}"""
+
+
+def steady_deck(header, netlist, vdd, frequency, start, step, cold, cycles=1):
+    period = 1 / frequency
+    saved = " ".join(SAVED)
+    return f"""* icerect steady state, {cycles} cycles at {frequency:g} Hz
 .include {header}
 .include {netlist}
 .include {ROOT}/spice/icerect.spice
@@ -244,17 +254,17 @@ vctl_pin vaux vctl_ip 0
 xdut vin vout_ip 0 pgnd_ip vaux vctl_ip p1 p2 p3 icerect
 
 {start}
-.ic v(vout)={output:.5f} v(vmid)={middle:.5f} v(vin)={middle:.5f} v(vaux)={pump['vaux']:.5f}
-+ v(p1)={middle + pump['p1']:.5f} v(p2)={pump['p2']:.5f} v(p3)={middle + pump['p3']:.5f}
 
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option numdgt=9
-save {saved}
-tran 1u {CYCLES * period:.6g} 0 {step:.3g}{' uic' if cold else ''}
+tran {cycles * period:.6g} {cycles * period:.6g} 0 {step:.3g}{' uic' if cold else ''}
 wrdata steady.txt {saved}
+* every node at the end of the run, the state from which the next cycle starts
+linearize
+wrdata state.txt all
 .endc
 .end
 """
@@ -308,35 +318,85 @@ def run_steady(header, netlist, vdd, frequency, folder, tag):
         load, state = idle_run(header, netlist, vdd, output, rail, folder)
         pump = pump_precharge(header, netlist, vdd, frequency, output, load, rail, folder)
         rail = pump["vaux"]
-    # ngspice can stop with a too-small time step where a switch edge commutates the coil current into a pump
-    # diode; the kit's Schottky model then fails to converge. Another maximum step moves the time points.
-    # ngspice's transient fallback for a failed operating point drops the .ic values, so such a run starts
-    # again from the idle state with uic
-    cold = False
-    for attempt, step in enumerate(MAXIMUM_STEPS, 1):
-        deck = steady_deck(header, netlist, vdd, frequency, output, pump, state, step, cold)
-        try:
-            text = run_ngspice(deck, f"steady_{tag}", folder)
-        except SimulationError as error:
-            if "Timestep too small" not in str(error) or attempt == len(MAXIMUM_STEPS):
-                raise
-            (folder / f"steady_{tag}.log").rename(folder / f"steady_{tag}_attempt{attempt}.log")
-            continue
-        if "Transient op started" not in text:
-            break
-        if cold or attempt == len(MAXIMUM_STEPS):
-            raise SimulationError(f"the operating point of steady_{tag} fell back to a transient one, which drops the precharge")
-        (folder / f"steady_{tag}.log").rename(folder / f"steady_{tag}_attempt{attempt}.log")
-        cold = True
-    print(f"attempts_{tag} = {attempt}")
-    columns = read_wrdata(folder / "steady.txt", SAVED)
-    (folder / "steady.txt").rename(folder / f"steady_{tag}.txt")
+    # ngspice can stop with a too-small time step at a switch edge, in the kit's Schottky model. The run goes a
+    # cycle at a time, each cycle starting from every node at the end of the one before, so a stopped cycle is
+    # tried again alone at another maximum step, which moves the time points
+    period = 1 / frequency
+    pieces = []
+    boundary = None
+    cpu = 0.0
+    for cycle in range(CYCLES):
+        cpu += run_cycle(header, netlist, vdd, frequency, folder, tag, cycle, output, pump, state, boundary)
+        columns = read_wrdata(folder / "steady.txt", SAVED)
+        columns["time"] = columns["time"] + cycle * period
+        pieces.append(columns if cycle == 0 else {name: values[1:] for name, values in columns.items()})
+        boundary = cycle_state(folder / "state.txt")
+    columns = {name: numpy.concatenate([piece[name] for piece in pieces]) for name in pieces[0]}
     figures = measure_run(columns, frequency)
     figures["precharge_vout_v"] = output
     figures["precharge_vaux_v"] = pump["vaux"]
     figures["load_na"] = 1e9 * load
-    figures["cpu_s"] = CPU_SECONDS[f"steady_{tag}"]
+    figures["cpu_s"] = cpu
     return figures
+
+
+def run_cycle(header, netlist, vdd, frequency, folder, tag, cycle, output, pump, state, boundary):
+    """One cycle, tried at each maximum step in turn until ngspice finishes it; returns the CPU seconds spent."""
+    # ngspice's transient fallback for a failed operating point drops the .ic values, so a first cycle that
+    # takes it starts again from the idle state with uic
+    cold = False
+    name = f"steady_{tag}"
+    cpu = 0.0
+    for attempt, step in enumerate(MAXIMUM_STEPS, 1):
+        start = precharge_card(output, pump, state, cold) if cycle == 0 else node_card(".ic", boundary)
+        deck = steady_deck(header, netlist, vdd, frequency, start, step, cold)
+        try:
+            text = run_ngspice(deck, name, folder)
+        except SimulationError as error:
+            cpu += CPU_SECONDS[name]
+            if "Timestep too small" not in str(error) or attempt == len(MAXIMUM_STEPS):
+                raise
+            (folder / f"{name}.log").rename(folder / f"{name}_cycle{cycle + 1}_attempt{attempt}.log")
+            continue
+        cpu += CPU_SECONDS[name]
+        if "Transient op started" not in text:
+            if attempt > 1:
+                print(f"attempts_{tag}_cycle{cycle + 1} = {attempt}")
+            return cpu
+        if cold or cycle > 0 or attempt == len(MAXIMUM_STEPS):
+            raise SimulationError(f"the operating point of {name}, cycle {cycle + 1}, fell back to a transient one, which drops its initial state")
+        (folder / f"{name}.log").rename(folder / f"{name}_cycle{cycle + 1}_attempt{attempt}.log")
+        cold = True
+    raise SimulationError(f"{name}: no attempt finished cycle {cycle + 1}")
+
+
+def cycle_state(path):
+    """Every node voltage at the end of a cycle, but the coil's, as (name, value) pairs for an .ic card."""
+    try:
+        lines = path.read_text().split("\n")
+    except OSError as error:
+        raise SimulationError(f"the cycle left no state: {error}") from None
+    names = lines[0].split()
+    rows = [line.split() for line in lines[1:] if line.strip()]
+    if not rows or len(rows[-1]) != len(names):
+        raise SimulationError(f"{path} holds no whole final row")
+    values = dict(zip(names, rows[-1]))
+    nodes = [(name, float(values[name])) for name in names
+             if name != "time" and "#" not in name and not name.startswith("@") and name not in FREE]
+    if not any(name.startswith("xdut.") for name, _ in nodes):
+        raise SimulationError(f"{path} holds no node of the IP")
+    return nodes
+
+
+def use_gate_names(netlist):
+    """Probe the high-side gate as the netlist names it: x2_gate in an extracted, flat hs_diode."""
+    global GATE_HS, SAVED
+    text = Path(netlist).read_text(errors="replace")
+    cell = re.search(r"^\.subckt\s+hs_diode\b(.*?)^\.ends", text, re.M | re.S | re.I)
+    if cell is None:
+        raise SimulationError(f"{netlist} holds no hs_diode")
+    GATE_HS = "xdut.xhs.x2_gate" if re.search(r"\bx2_gate\b", cell.group(1)) else "xdut.xhs.x2.gate"
+    SAVED = BOARD + [f"v({GATE_HS})", f"v({GATE_LS})"]
 
 
 def main():
@@ -350,6 +410,7 @@ def main():
         return 2
 
     try:
+        use_gate_names(netlist)
         figures = run_steady(header, netlist, vdd, 10.0, folder, "10hz")
         # the clamp must also hold at the top of the harvester band, where the pump droops least
         if vdd >= 1.1 - 1e-9:

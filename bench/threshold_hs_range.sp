@@ -35,7 +35,7 @@ let case = 1
 foreach name $names
   alterparam above = $offsets[$&case]
   reset
-  tran 2u 5.2m 0 4u uic
+  tran 2u 5.2m 0 2u uic
   let crossing = -1
   let half = 0.5 * v(vaux)[length(time) - 1]
   meas tran crossing when v(xdut.x2.gate)=$&half rise=1 from=1m
