@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
-"""Figures of a cold start, read from the waveforms that bench/cold_start.sp wrote."""
+"""Figures of a cold start, from the waveforms of bench/cold_start.py."""
 
-import os
 import sys
 from pathlib import Path
 
@@ -99,26 +98,3 @@ def settle_figures(columns, figures):
     figures["reverse_after_ready_ls_pct"] = worst["ls"]
     figures["vaux_end_v"] = float(columns["v(vaux)"][-1])
     figures["vout_end_v"] = float(columns["v(vout)"][-1])
-
-
-def main():
-    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-    settle = float(os.environ.get("SIGNOFF_SETTLE", "0") or 0) > 0.5
-    try:
-        columns = read_wrdata(folder / "cold.txt", SIGNALS)
-        figures = start_figures(columns)
-        if settle:
-            settle_figures(columns, figures)
-        table = cycle_table(columns)
-    except WaveformError as error:
-        print(f"cold_start: {error}", file=sys.stderr)
-        return 1
-    for cycle, vout, vaux in table:
-        print(f"cycle {cycle:2d}: vout {vout:.4f} V, vaux {vaux:.4f} V")
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    return 0
-
-
-if __name__ == "__main__":
-    sys.exit(main())

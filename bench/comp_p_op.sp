@@ -9,8 +9,10 @@ comp_p_op: COMP_2 input pair headroom near turn-off
 * rails and bias
 vrail rail 0 pwl(0 0 100u {vaux_steady})
 rvaux rail vaux 10
-* board reservoir, with VCTL taken from it as on the board; behind 10 Ohm alone the driver edges stop ngspice
-cres vaux 0 470n
+* board reservoir with 0.1 Ohm of series resistance, VCTL taken from it as on the board; fed through 10 Ohm
+* alone, or with no series resistance, VAUX stopped ngspice at the driver edges (trouble with node vaux)
+cres vaux reservoir_esr 470n
+rres reservoir_esr 0 0.1
 rvctl vaux vctl 10
 xbias vctl 0 vctl ib2 ready bias
 

@@ -13,8 +13,10 @@ threshold_hs_range: COMP_1 turn-off threshold with the input above its own rail
 * rails and bias
 vrail rail_source 0 pwl(0 0 100u {rail})
 rvaux rail_source vaux 10
-* board reservoir, with VCTL taken from it as on the board; behind 10 Ohm alone the driver edges stop ngspice
-cres vaux 0 470n
+* board reservoir with 0.1 Ohm of series resistance, VCTL taken from it as on the board; fed through 10 Ohm
+* alone, or with no series resistance, VAUX stopped ngspice at the driver edges (trouble with node vaux)
+cres vaux reservoir_esr 470n
+rres reservoir_esr 0 0.1
 rvctl vaux vctl 10
 xbias vctl 0 ib1 vctl ready bias
 

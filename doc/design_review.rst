@@ -165,7 +165,8 @@ needed a change to the circuit or a bench, and each is shown by the run named be
        stage while the switch is open, which moves the turn-on threshold to 30 to 41 mV and leaves the
        turn-off threshold in place. The hysteresis is switched by the driver's first inverter (port CLOSED),
        because a version switched by the slewing comparator output was still on when the switch closed and
-       made the low side chatter at turn-on.
+       made the low side chatter at turn-on. The switch sits on the supply side of its current source, since
+       on the stage side its gate edge kicked the stage against each decision.
      - Rows chatter_hs and chatter_ls (at most 2.5 transitions a cycle, 2 for one closing and one opening)
        at every corner in ``steady``.
    * - C2
@@ -194,7 +195,20 @@ needed a change to the circuit or a bench, and each is shown by the run named be
      - ``cold_start`` with settle=1 at 1.1 V ran to 2 s only to cover the phase after READY, and stopped in
        ngspice at 0.43 s (tt) and 0.38 s (ff).
      - blocks the start rows
-     - The deck runs a cycle at a time and ends three whole cycles after VAUX has risen 0.3 V above VOUT
-       after READY. The post script prints that time (t_headroom_s) and fails if the run ends with VAUX
-       within 0.3 V of VOUT.
-     - Rows start_fallback, start_reverse_hs and start_reverse_ls at tt and ff.
+     - ``cold_start`` is a command bench that runs a cycle at a time, each cycle from the node voltages at
+       the end of the one before, and runs a stopped cycle again alone at another maximum step. With settle=1
+       it ends three whole cycles after VAUX has risen 0.3 V above VOUT after READY, prints that time
+       (t_headroom_s), and fails if the run ends with VAUX within 0.3 V of VOUT. ``steady`` runs the same
+       way.
+     - Rows start_fallback, start_reverse_hs and start_reverse_ls at tt and ff. All three are met at tt. At ff
+       the finished run misses start_fallback and start_reverse_hs in the cycle where VOUT stands 0.85 V
+       above VAUX, beyond COMP_1's input range, and both stay listed.
+   * - C8
+     - 300-sample runs of threshold_hs and threshold_ls at ss and ff: 35 of 2400 rail cases stopped in ngspice
+       with 'trouble with node vaux', while the rail and READY came up or at the turn-off, so no 300-sample
+       row could be measured. VAUX and VCTL were fed from an ideal ramp through 10 Ohm each.
+     - blocks the threshold rows
+     - Each block deck holds the board's 470 nF reservoir on VAUX and takes VCTL from it through 10 Ohm, as
+       the board does.
+     - threshold_hs and threshold_ls, 30 samples at tt, ss and ff. Twelve of the stopped samples finished
+       with the reservoir. The 300-sample runs are not yet repeated on this revision.

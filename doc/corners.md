@@ -17,6 +17,8 @@ The runs in this document take the same schematics beyond those points, once eac
 | step | VAUX stays at least 0.496 V above VOUT, the worst reverse share is 3.4e-5 %, and VAUX reaches 2.997 V. The run passed on its second attempt. |
 | crossings | Every judged row is met at all four crossings, except comp_p_vsd at ff_wcs, which has no value because ngspice stopped. |
 
+The runs were made at revisions db81942 and 0e2940d. Since then the hysteresis switch of both comparators has moved to the supply side of its current source, the wire loads of the drawn core have been removed (signoff simulates its extracted netlist), and every block deck holds the board's 470 nF reservoir on VAUX with VCTL taken from it. The runs have not been repeated on that revision.
+
 ## Running the records
 
 Every run is a make target, and `make records` runs all four. A target fails when any of its signoff runs failed, so `make -k records` is needed to carry on past one. The runs use at most three cores together.

@@ -36,7 +36,10 @@ Each entry gives what went wrong, its cause and the fix.
 ## benches
 
 - Long transient runs stop with 'Timestep too small' at a switch edge, most often naming the main diode of a pump Schottky. A 0.1 s run of the steady deck at 50 Hz, tt and 1.1 V peak, repeated at twelve maximum steps from 3.5 to 9.5 us, was the test case, with abstol 1e-11 and vntol 1e-5 already added to the options. Failing runs: 6 of 12 as it stood, 8 of 12 with reltol 1e-3, 7 of 12 with reltol 3e-4, 5 of 12 with trtol 1, 3 of 12 with gmin 1e-11, 4 of 12 with the KLU solver, 2 and 3 of 12 with 0.1 Ohm of series resistance in every board capacitor, 8 of 12 with 1 Ohm, 6 and 7 of 12 with a slower switch-gate pull-down, and 0 of 12 with the hysteresis switch moved to the supply side (above). The options keep abstol 1e-11 and vntol 1e-5. abstol alone let three shorter failing steady runs (tt, ss, ff) finish, and the two loosen the test only for currents below 100 nA and nodes below 0.1 V. ngspice also ran two threads per run by default, which made a failure time irreproducible from one run to the next. Every deck now sets num_threads=1.
-- The threshold decks stopped in about 1.5% of their mismatch runs (35 of 2400 in the 300-sample runs), with 'trouble with node vaux' while the rail and READY came up or at the turn-off. VAUX was fed through 10 Ohm alone. Each block deck now holds the board's 470 nF reservoir on VAUX, and twelve of the failing samples rerun with it all finished.
+- The start rows at 1.1 V peak (start_fallback, start_reverse_hs, start_reverse_ls) had no value, because every start run stopped in ngspice in a pump Schottky before its end. The 2 s run of the first circuit stopped at 0.43 s (tt) and 0.38 s (ff). The deck now runs a cycle at a time and ends three whole cycles after VAUX has risen 0.3 V above VOUT, and it stopped at 0.528 s at tt. With abstol 1e-11 and vntol 1e-5 it stopped at 0.828 s (tt) and 0.718 s (ff), with trapezoidal integration at 0.718 s (tt), and with trtol 10 at 0.928 s (tt). At ff and 0.9 V peak it ran to 1.478 s, and over the 14 cycles up to the stop VOUT rose at every cycle end and the switches carried 0.00035% (high side) and 0.00009% (low side) reverse charge (doc/corners.md). Run a cycle at a time (below), both runs at 1.1 V now reach their end at 1.4 s.
+- The finished start at ff, 1.1 V peak misses start_fallback (18.3 mV) and start_reverse_hs (10.0%). In its fourth cycle VOUT stood at 1.90 V and VAUX at 1.05 V, 0.85 V apart, beyond COMP_1's input range of VCTL + 0.2 V, and the high-side switch conducted backwards until VOUT had fallen to 1.886 V. At tt the same start met all three rows. No fix is built yet: the high side needs holding off while VOUT is more than about 0.2 V above VCTL.
+- A steady run of ten cycles stopped at one switch edge or another in more than half of its attempts on the extracted core, so three or four whole attempts could all fail. steady and cold_start now run a cycle at a time. Each cycle starts from every node voltage at the end of the one before, held by .ic through the operating point, except the coil and its pin, which the operating point solves at the cycle boundary where the coil current is near zero. A cycle that stops is run again alone at the next maximum step (10, 7, 5 and 4 us). The first chunked steady run at tt, 1.0 V peak gave 95.99% PCE, 1.850 V and two gate transitions a cycle on each side, with the sixth cycle finished on its second attempt.
+- The threshold decks stopped in about 1.5% of their mismatch runs (35 of 2400 in the 300-sample runs), with 'trouble with node vaux' while the rail and READY came up or at the turn-off. VAUX was fed through 10 Ohm alone. Each block deck now holds the board's 470 nF reservoir on VAUX with VCTL taken from it, and twelve of the failing samples rerun with it all finished. On the extracted core the turn-off edge still stopped 6 of 90 samples at a 4 us maximum step, and none of 68 at 2 us, which the threshold decks now use. One COMP_2 sample still stopped at 2 us and finished once the reservoir had 0.1 Ohm of series resistance, as a board capacitor has, which bounds the conductance that the stiff VAUX node adds at the smallest steps.
 
 - xschem exits with status 10 when its netlister finds a problem, such as a port label that nothing connects to, while still writing a netlist. The Makefile lets that status fail the build.
 - The operating point of the whole IP fails gmin and source stepping, and ngspice's transient fallback then drops the .ic values, so the first steady runs started from an output of 0.4 V in place of 1.85 V. steady now reads the IP's node voltages at the end of an idle run and gives them as .nodeset, after which the operating point converges with the precharge held, and it fails if the fallback is ever taken.
