@@ -2,7 +2,7 @@
 
 icerect is an active voltage-doubler rectifier for electromagnetic vibration harvesters, built as hard IP on IHP SG13G2 with sg13_hv devices only. It takes the coil of a harvester (0.9 to 1.1 V peak, 10 to 50 Hz) and charges a split output capacitor for the microcontroller of a battery-less sensor node. It needs no supply of its own: a two-stage Dickson pump builds its auxiliary rail from the coil pin.
 
-Two active diodes take the place of the diodes of a voltage doubler. Each is a comparator whose input pair is unbalanced by a ratio of unit fingers, so its switch opens just before the forward voltage reaches zero. The offset is large enough that no mismatch sample moves the turn-off threshold below zero, so the diode never conducts in reverse. The control (bias and both comparators) runs on about 100 nA.
+Two active diodes take the place of the diodes of a voltage doubler. Each is a comparator whose input pair is unbalanced by a ratio of unit fingers, so its switch opens just before the forward voltage reaches zero. The offset is large enough that no mismatch sample moves the turn-off threshold below zero, so the diode never conducts in reverse. The control (bias and both comparators) runs on about 110 nA. While a switch is open, a unit of the bias mirror is added to its comparator's first stage, which raises the turn-on threshold to 30 to 40 mV and leaves the turn-off threshold in place, so the open coil cannot close the switch again just after turn-off.
 
 ## Block diagram
 
@@ -42,24 +42,26 @@ Two active diodes take the place of the diodes of a voltage doubler. Each is a c
 
 ## Results
 
-Every figure below is from the schematic (no layout is drawn yet), simulated by `signoff sim signoff/icerect.toml steady cold_start threshold_hs threshold_ls holdoff comp_p_op ron bias_start -j 8` on this revision. Steady figures are measured over the last two of ten cycles at 10 Hz, 40 kOhm load.
+The hs_diode core (COMP_1, its filter and driver, and the PMOS switch) is drawn by layout/hs_diode.tcl, a Magic script, in 14,450 um2 (doc/hs_diode_layout.png). It passes the kit's DRC and matches its schematic in LVS. Every figure below comes from the extracted hs_diode core with the pump, bias and ls_diode on the schematic, except the low-side rows, which concern ls_diode alone on the schematic. Each was printed by `signoff run` in `make test` (`bash .ci/run`) on a clean clone of revision 14378f8. Steady figures are measured over the last two of ten cycles at 10 Hz, 40 kOhm load.
 
 | Figure | Limit | tt, 27 C, 1.0 V | ss, 0 C, 0.9 V | ff, 70 C, 1.1 V |
 |---|---|---|---|---|
-| PCE | at least 85% (92% stretch at tt) | 96.18% | 96.11% | 94.64% |
-| mean output | at least 1.55 V | 1.851 V | 1.661 V | 2.036 V |
-| reverse charge, high side | at most 1% | 0.00006% | 0.00003% | 0.0002% |
-| reverse charge, low side | at most 1% | 0.000002% | 0.0000003% | 0.0001% |
-| control current from VCTL | at most 200 nA at tt | 103 nA | 69 nA | 175 nA |
+| PCE | at least 85% (92% stretch at tt) | 95.99% | 95.90% | 94.46% |
+| mean output | at least 1.55 V | 1.850 V | 1.660 V | 2.033 V |
+| reverse charge, high side | at most 1% | 0.00004% | 0.00003% | 0.00003% |
+| reverse charge, low side | at most 1% | 0.0000015% | 0.0000002% | 0.00014% |
+| gate transitions a cycle, high / low side | at most 2.5 | 2 / 2 | 2 / 2 | 2 / 2 |
+| control current from VCTL | at most 200 nA at tt | 108 nA | 72 nA | 183 nA |
 | VAUX above VOUT | at least 0.3 V | 1.05 V | 0.84 V | 0.71 V |
-| highest VAUX at 1.1 V peak, 10 and 50 Hz | below 3.3 V | 3.293 V | 3.242 V | 3.120 V |
-| turn-off threshold, high side, 30 samples, two rails | 0 to 20 mV | 5.7 to 9.7 mV | 3.6 to 7.9 mV | 8.4 to 11.8 mV |
-| turn-off threshold, low side, 30 samples, two rails | 0 to 20 mV | 5.7 to 9.5 mV | 3.6 to 7.7 mV | 8.3 to 11.9 mV |
-| cold start to 1.3 V, 0.9 V peak | within 1 s at ss | | 0.372 s | |
+| highest VAUX at 1.1 V peak, 10 and 50 Hz | below 3.3 V | 3.291 V | 3.239 V | 3.119 V |
+| turn-off threshold, high side, extracted, 30 samples, two rails | 0 to 20 mV | 6.1 to 9.0 mV (59 of 60) | 4.1 to 7.1 mV (59 of 60) | 8.6 to 11.5 mV |
+| turn-off threshold, low side, 30 samples, two rails | 0 to 20 mV | 5.7 to 9.5 mV | 3.6 to 7.6 mV | 8.3 to 11.9 mV |
+| cold start to 1.3 V, 0.9 V peak | within 1 s at ss | | 0.366 s | |
 | cold start to 1.3 V, 0.8 V peak (stretch) | within 1 s at ss | | 0.475 s | |
+| lowest PMOS gate above VOUT while held off | at least -0.1 V | | 0.036 V | -0.005 V |
 | switch on-resistance at 0.4 mA, high / low | 50 to 80 Ohm at tt, 50 to 100 Ohm | 66 / 56 Ohm | 82 / 59 Ohm | 56 / 56 Ohm |
 
-The model's agreement with the transistors is not measured, because the Verilog-A model is not built yet. The rows that are not met, and the parts not built, are listed in `signoff/pending`.
+The model's agreement with the transistors is not measured, because the Verilog-A model is not built yet. The rows that are not met, and the parts not built, are listed in `signoff/pending`: among them the start at 1.1 V peak at ff, where the high-side switch conducts backwards in the cycle in which VOUT stands 0.85 V above VAUX, and the threshold runs that ngspice stops.
 
 ## Sign-off
 
@@ -71,8 +73,10 @@ Two commands do all the set-up on a machine with the PDK, ngspice, xschem and si
 
 | Command | What it does |
 |---|---|
-| `make steady` | netlists the schematics and runs the steady bench at typical, printing PCE and VOUT |
-| `make test` | netlists the schematics, runs the measurement tests, then `signoff run` on every configuration in `signoff/`, and prints `signoff/pending` |
+| `make steady` | netlists the schematics, draws the core and runs the steady bench at typical and 1.0 V peak, ending with PCE and VOUT (`VDD=1.1` runs another peak) |
+| `make test` | netlists the schematics, draws the core, runs the measurement tests, then `signoff run` on every configuration in `signoff/`, and prints `signoff/pending` |
+| `make layout` | draws the hs_diode core with Magic into build/layout/hs_diode.gds |
+| `make records` | the runs recorded outside CI in doc/corners.md (`make -k records` carries on past a failed run) |
 
 CI runs `bash .ci/run`, which installs the missing packages and then calls `make test`.
 
@@ -82,8 +86,9 @@ CI runs `bash .ci/run`, which installs the missing packages and then calls `make
 |---|---|
 | xschem/ | leaf schematics: pump, bias, comp_n, comp_p, switch_hs, switch_ls |
 | spice/ | hs_diode, ls_diode and the top level icerect |
-| bench/ | ngspice decks and the steady command |
+| layout/ | Magic Tcl script of the hs_diode core |
+| bench/ | ngspice decks, the steady command and the configuration of the runs outside CI |
 | measure/ | measurement code read by the benches |
-| signoff/ | configuration, locked limits, pending list |
+| signoff/ | configurations (icerect of kind models, hs_diode of kind analog), locked limits, pending list |
 | tests/ | measurement tests, their cases, planted faults |
-| doc/ | design review, design failures |
+| doc/ | design review, design failures, runs outside CI, layout picture |

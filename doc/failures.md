@@ -31,7 +31,7 @@ Each entry gives what went wrong, its cause and the fix.
 - Both switches closed again after each turn-off (6 gate transitions a cycle on the high side and 10 on the low side at tt). After turn-off at about 0.14 mA the open coil shows V_AK = I (R_on + 40 Ohm), about 14 mV, above the 6 to 11 mV turn-off threshold. Each comparator now adds turn-on hysteresis, a unit of the IB mirror (2.5 nA in COMP_1, 5 nA in COMP_2) pushed into the first-stage output while the switch is open, which puts the turn-on threshold at 30 to 41 mV and leaves the turn-off threshold where it was.
 - The first cut of that hysteresis was switched by the comparator's own output. The output slews for about 100 us and the driver flips near mid-rail, so the hysteresis was still on when the switch closed. The closed switch pulled V_AK from the 35 mV turn-on level to about 22 mV, below the turn-on level, and the low side toggled ten times at each turn-on (ss). The hysteresis is now switched by the driver's own first inverter (CLOSED, a new port of each switch and comparator), so it follows the switch exactly.
 - With the hysteresis switch between its current source and the first-stage output, the switch's gate edge at each turn-on (CLOSED rising in nanoseconds) coupled charge into the stage node, the wrong way for the decision just made, while the driver chain sat at its trip point. In the 50 Hz steady run at tt, 1.1 V this stopped ngspice at almost every high-side turn-on (6 of 12 runs of 0.1 s with maximum steps of 3.5 to 9.5 us). The switch now sits on the supply side of its current source, so its gate edge lands on a node that the current source isolates from the stage, and the same 12 runs all finished.
-- holdoff_p missed at -0.114 V at ss. With VAUX and VOUT equal, neither selector of high_rail conducts, and the rail sat 113 mV below them, held up only by the selectors' source junctions against the switch gate's leakage. Selectors of 10u in place of 2u lift it to 40 mV below. After the bench's 10 us rail step with VOUT at 0.3 V, high_rail had first discharged into VOUT and then recovered only through a selector at 0.3 V of gate drive, and the gate sat 98 mV below VOUT. The high-rail capacitor now returns to VAUX in place of VSS, so high_rail is lifted with every rail step, and holdoff_p reads +0.235 V at ss and -0.005 V at ff on the schematic.
+- holdoff_p missed at -0.114 V at ss. With VAUX and VOUT equal, neither selector of high_rail conducts, and the rail sat 113 mV below them, held up only by the selectors' source junctions against the switch gate's leakage. Selectors of 10u in place of 2u lift it to 40 mV below. After the bench's 10 us rail step with VOUT at 0.3 V, high_rail had first discharged into VOUT and then recovered only through a selector at 0.3 V of gate drive, and the gate sat 98 mV below VOUT. The high-rail capacitor now returns to VAUX in place of VSS, so high_rail is lifted with every rail step, and holdoff_p read +0.235 V at ss and -0.005 V at ff on the schematic. With the board reservoir in the deck and the extracted core it reads +0.036 V at ss and -0.005 V at ff.
 
 ## benches
 
