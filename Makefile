@@ -18,7 +18,7 @@ build/xschem/%.spice: xschem/%.sch
 # python packages and the tools that the machine must carry
 setup:
 	@python3 -c 'import numpy, pytest' 2>/dev/null || python3 -m pip install -q --disable-pip-version-check numpy pytest
-	@for tool in xschem ngspice signoff; do command -v $$tool >/dev/null || { echo "missing tool: $$tool" >&2; exit 1; }; done
+	@for tool in xschem ngspice magic signoff; do command -v $$tool >/dev/null || { echo "missing tool: $$tool" >&2; exit 1; }; done
 	@test -d $(PDK_ROOT)/ihp-sg13g2 || { echo "missing PDK: $(PDK_ROOT)/ihp-sg13g2" >&2; exit 1; }
 
 clean:
