@@ -43,6 +43,6 @@ Each entry gives what went wrong, its cause and the fix.
 
 - xschem exits with status 10 when its netlister finds a problem, such as a port label that nothing connects to, while still writing a netlist. The Makefile lets that status fail the build.
 - The operating point of the whole IP fails gmin and source stepping, and ngspice's transient fallback then drops the .ic values, so the first steady runs started from an output of 0.4 V in place of 1.85 V. steady now reads the IP's node voltages at the end of an idle run and gives them as .nodeset, after which the operating point converges with the precharge held, and it fails if the fallback is ever taken.
-- Long runs stopped with a too-small time step inside the kit's Schottky model (most often the main diode of the pump's first stage), at all corners and at times that moved with every change of option. A 1 fF shunt on every node (cshunt), a larger iteration limit, a looser charge tolerance with a larger truncation factor, a larger gmin, backward Euler and a lower reltol were tried on the same runs: none removed it, and the loose charge tolerance made the threshold decks fail in turn, so only cshunt was kept. steady now uses a maximum step of 10 us (5 us and 10 us passed an ff run that failed at 20 and 50 us), with two more attempts at 7 and 5 us; in the CI run ff needed the second attempt. A 10 Hz run costs 300 to 600 s of CPU. The cold-start deck also uses 10 us.
+- Long runs stopped with a too-small time step inside the kit's Schottky model (most often the main diode of the pump's first stage), at all corners and at times that moved with every change of option. A 1 fF shunt on every node (cshunt), a larger iteration limit, a looser charge tolerance with a larger truncation factor, a larger gmin, backward Euler and a lower reltol were tried on the same runs: none removed it, and the loose charge tolerance made the threshold decks fail in turn, so only cshunt was kept. The first circuit's steady run used a maximum step of 10 us (5 us and 10 us passed an ff run that failed at 20 and 50 us), with two more whole-run attempts at 7 and 5 us. steady and cold_start now start at 10 us and retry a stopped cycle alone at 7, 5 and 4 us (below).
 - A starved gate driver (about 1 uA into 3 pF) was tried on both switches to slow the edges at which the coil current commutates into the pump diodes. It did not remove the time-step failures, and at a 0.6 to 1.0 V rail it could not lift the PMOS gate against a half-on pull-down, so holdoff failed by 0.9 V. The high side is back on its strong driver. The low side keeps the slower driver, whose hold-off (gate near VSS) is unaffected.
 - Single mismatch samples of threshold_hs stopped with a too-small time step while VOUT and VAUX ramped up together. The decks now bring VOUT up after the rail, as in a start, and use a maximum step of 4 us.
