@@ -38,9 +38,16 @@ steady: setup netlists layout
 	  END { if (pce == "" || vout == "") { print "steady: the run gave no PCE or VOUT" > "/dev/stderr"; exit 1 } \
 	  print "PCE =" pce " %"; print "VOUT =" vout " V" }' build/steady/spec/values.csv
 
+# the configurations run side by side, each into its own log, printed whole once all have ended
 test: setup netlists layout
 	python3 -m pytest -q tests
-	@status=0; for config in $(CONFIGS); do signoff run $$config -j $(JOBS) || status=1; done; \
+	@mkdir -p build/test; status=0; pids=""; \
+	for config in $(CONFIGS); do \
+	  echo "signoff run $$config"; \
+	  signoff run $$config -j $(JOBS) > build/test/$$(basename $$config .toml).log 2>&1 & pids="$$pids $$!"; \
+	done; \
+	for pid in $$pids; do wait $$pid || status=1; done; \
+	for config in $(CONFIGS); do echo "--- $$config"; cat build/test/$$(basename $$config .toml).log; done; \
 	echo "--- signoff/pending"; cat signoff/pending; exit $$status
 
 # layout of the hs_diode core

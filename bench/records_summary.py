@@ -142,20 +142,35 @@ def point_folders(folder, bench):
     return sorted(path for path in (Path(folder) / "spec" / bench).glob("*") if path.is_dir())
 
 
-def sample_values(point):
-    """Every threshold that one sample printed, and its ngspice stops as (rail case, time)."""
-    try:
-        text = (point / "run.log").read_text(errors="replace")
-    except OSError:
-        return [], []
-    values = [float(word) for word in re.findall(r"(?m)^threshold_mv = (\S+)$", text)]
+def rail_stops(text):
+    """The rail cases of one ngspice log that stopped with a too-small time step, as (rail case, time)."""
     stops = []
     for block in re.split(r"(?m)^Reset re-loads circuit", text):
         if "Timestep too small" in block:
             when = re.search(r"Timestep too small; time = (\S+),", block)
             case = re.search(r"no turn-off in the (\w+) rail case", block)
             stops.append((case[1] if case else "unknown", float(when[1]) if when else math.nan))
-    return values, stops
+    return stops
+
+
+def sample_values(point):
+    """Every threshold that one sample printed, the rail cases that gave none, and those that bench/threshold.py
+    ran again at a shorter step after a stop."""
+    output = point / "command.log"
+    if output.exists():
+        text = output.read_text(errors="replace")
+        values = [float(word) for word in re.findall(r"(?m)^threshold_mv = (\S+)$", text)]
+        retried = [stop for attempt in sorted(point.glob("threshold_attempt*.log"))
+                   for stop in rail_stops(attempt.read_text(errors="replace"))]
+        last = point / "threshold.log"
+        stops = rail_stops(last.read_text(errors="replace")) if not values and last.exists() else []
+        return values, stops, retried
+    try:
+        text = (point / "run.log").read_text(errors="replace")
+    except OSError:
+        return [], [], []
+    values = [float(word) for word in re.findall(r"(?m)^threshold_mv = (\S+)$", text)]
+    return values, rail_stops(text), []
 
 
 def thresholds(folders, configuration):
@@ -171,11 +186,12 @@ def thresholds(folders, configuration):
     for folder, log in zip(folders, logs):
         bench, _, corner = Path(folder).name.partition(".")
         samples = [path for path in point_folders(folder, bench) if "_sample_" in path.name]
-        values, stopped, outside = [], [], []
+        values, stopped, outside, retried = [], [], [], []
         for point in samples:
-            found, stops = sample_values(point)
+            found, stops, again = sample_values(point)
             values += found
             stopped += [(point.name, case, when) for case, when in stops]
+            retried += [(point.name, case, when) for case, when in again]
             outside += [(point.name, case, value) for case, value in zip(RAIL_CASES, found)
                         if math.isfinite(value) and not INNER_LOW_MV <= value <= INNER_HIGH_MV]
         missing = sum(not math.isfinite(value) for value in values)
@@ -190,45 +206,28 @@ def thresholds(folders, configuration):
         if stopped:
             notes.append(f"{bench} at {corner}, rail cases stopped by ngspice with a too-small time step: "
                          + ", ".join(f"{name.rsplit('_', 1)[-1]} {case} at {1e3 * when:.3f} ms" for name, case, when in stopped))
+        if retried:
+            notes.append(f"{bench} at {corner}, rail cases stopped by ngspice and run again at a shorter maximum step: "
+                         + ", ".join(f"{name.rsplit('_', 1)[-1]} {case} at {1e3 * when:.3f} ms" for name, case, when in retried))
     return heading(logs) + lines + [""] + [f"- {note}" for note in notes], logs
 
 
-def stopped_start(point):
-    """Start figures and cycle ends of a cold-start run that ngspice stopped, from the waveforms it wrote up to there.
-
-    signoff runs no post after a stop, so bench/cold_start_post.py is applied here to what the deck wrote."""
-    sys.path.insert(0, str(ROOT / "bench"))
-    sys.path.insert(0, str(ROOT))
-    import cold_start_post
-    from measure.waveform import WaveformError, read_wrdata
-
-    try:
-        columns = read_wrdata(point / "cold.txt", cold_start_post.SIGNALS)
-        figures = cold_start_post.start_figures(columns)
-        figures["t_end_s"] = float(columns["time"][-1])
-        return {name: f"{value:.6g}" for name, value in figures.items()}, cold_start_post.cycle_table(columns)
-    except WaveformError:
-        return {}, []
-
-
 def cold_start(folders, configuration):
+    """Figures and cycle ends as bench/cold_start.py printed them; a start that stopped prints its reason instead."""
     logs = [run_log(folder) for folder in folders]
     lines = []
     for folder in folders:
         points = point_folders(folder, "cold_start")
         figures, cycles, sources = {}, {}, {}
         for point in points:
-            if (point / "post.log").exists():
-                figures[point.name] = printed_figures(point / "post.log")
-                cycles[point.name] = [(int(cycle), float(vout), float(vaux)) for cycle, vout, vaux in re.findall(
-                    r"(?m)^cycle\s+(\d+): vout (\S+) V, vaux (\S+) V$", (point / "post.log").read_text())]
-                sources[point.name] = "post"
-            else:
-                figures[point.name], cycles[point.name] = stopped_start(point)
-                sources[point.name] = "waveforms up to the stop" if cycles[point.name] else "none"
-            figures[point.name] |= printed_figures(point / "run.log")
-            found = re.findall(r"(?m)^\.param vdd=(\S+)", (point / "run.sp").read_text()) if (point / "run.sp").exists() else []
-            figures[point.name]["vdd in the deck"] = found[-1] if found else "not found"
+            output = point / "command.log"
+            text = output.read_text(errors="replace") if output.exists() else ""
+            figures[point.name] = printed_figures(output)
+            cycles[point.name] = [(int(cycle), float(vout), float(vaux)) for cycle, vout, vaux in re.findall(
+                r"(?m)^cycle\s+(\d+): vout (\S+) V, vaux (\S+) V$", text)]
+            sources[point.name] = "bench output" if cycles[point.name] else "none"
+            found = re.findall(r"(?m)^\.param vdd=(\S+)", (point / "header.spice").read_text()) if (point / "header.spice").exists() else []
+            figures[point.name]["vdd in the header"] = found[-1] if found else "not found"
         lines += ["| Figure | " + " | ".join(point.name for point in points) + " |", "|---|" + "---|" * len(points),
                   "| read from | " + " | ".join(sources[point.name] for point in points) + " |"]
         names = list(dict.fromkeys(name for point in points for name in figures[point.name]))
@@ -236,8 +235,12 @@ def cold_start(folders, configuration):
             lines.append(f"| {name} | " + " | ".join(figures[point.name].get(name, "") for point in points) + " |")
         lines.append("")
         for point in points:
-            if error := first_error(point / "run.log"):
-                lines += [f"{point.name} stopped in ngspice: `{error}`", ""]
+            stop = re.search(r"(?m)^cold_start: (.*)$", (point / "command.log").read_text(errors="replace")) \
+                if (point / "command.log").exists() else None
+            if stop:
+                lines += [f"{point.name} did not finish: `{stop.group(1)}`", ""]
+            elif not (point / "command.log").exists():
+                lines += [f"{point.name} left no bench output", ""]
         last = max((len(entries) for entries in cycles.values()), default=0)
         lines += ["| Cycle | " + " | ".join(f"VOUT, VAUX (V) {point.name}" for point in points) + " |",
                   "|---|" + "---|" * len(points)]

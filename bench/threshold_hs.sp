@@ -30,6 +30,9 @@ rin in_source vin 1
 
 xdut vin vout vaux vctl 0 ib1 ready hs_diode
 
+* tolerances as in steady (10 pA and 10 uV against the default 1 pA and 1 uV), far below the mV being read
+.option abstol=1e-11 vntol=1e-5
+
 .control
 set num_threads=1
 set rails = ( low steady )

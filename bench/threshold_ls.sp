@@ -27,6 +27,9 @@ rin in_source vin 1
 
 xdut vin pgnd vaux vctl 0 ib2 ready ls_diode
 
+* tolerances as in steady (10 pA and 10 uV against the default 1 pA and 1 uV), far below the mV being read
+.option abstol=1e-11 vntol=1e-5
+
 .control
 set num_threads=1
 set rails = ( low steady )

@@ -200,9 +200,8 @@ needed a change to the circuit or a bench, and each is shown by the run named be
        it ends three whole cycles after VAUX has risen 0.3 V above VOUT after READY, prints that time
        (t_headroom_s), and fails if the run ends with VAUX within 0.3 V of VOUT. ``steady`` runs the same
        way.
-     - Rows start_fallback, start_reverse_hs and start_reverse_ls at tt and ff. All three are met at tt. At ff
-       the finished run misses start_fallback and start_reverse_hs in the cycle where VOUT stands 0.85 V
-       above VAUX, beyond COMP_1's input range, and both stay listed.
+     - Rows start_fallback, start_reverse_hs and start_reverse_ls at tt and ff, each run to its end. The ff
+       misses that these runs then showed are C9.
    * - C8
      - 300-sample runs of threshold_hs and threshold_ls at ss and ff: 35 of 2400 rail cases stopped in ngspice
        with 'trouble with node vaux', while the rail and READY came up or at the turn-off, so no 300-sample
@@ -211,4 +210,26 @@ needed a change to the circuit or a bench, and each is shown by the run named be
      - Each block deck holds the board's 470 nF reservoir on VAUX and takes VCTL from it through 10 Ohm, as
        the board does.
      - threshold_hs and threshold_ls, 30 samples at tt, ss and ff. Twelve of the stopped samples finished
-       with the reservoir. The 300-sample runs are not yet repeated on this revision.
+       with the reservoir. On the extracted core single samples still stopped at the turn-off, a different
+       one at each maximum step, so bench/threshold.py runs a stopped deck again at 1.5 us and then 1 us and
+       prints the step it used. The 300-sample runs are not yet repeated on this revision.
+   * - C9
+     - ``cold_start`` with settle=1 at ff, 1.1 V peak: in the cycle after READY both switches lifted VOUT to
+       1.90 V while VAUX stood at 1.05 V. COMP_1 reads VOUT only up to about VCTL + 0.2 V, so in the next
+       cycle it never closed the switch, the body diode did not conduct, and VOUT fell 18.3 mV under the
+       load. The same cycle's off-state leakage over its tiny forward charge read 10% reverse.
+     - misses start_fallback and start_reverse_hs
+     - COMP_1 holds its output low while VOUT is above VCTL: XM40, a copy of the cascode bias device with its
+       source on VOUT, against one sink unit, with one more unit switched in while the output is high for
+       about 30 mV of hysteresis. The switch's body diode conducts meanwhile, as before READY.
+     - Rows start_fallback and start_reverse_hs at tt and ff; cold_start and cold_start_stretch at ss, which
+       the hold slows (0.52 s and 0.68 s on the schematic, limit 1.0 s).
+   * - C10
+     - ``threshold_hs`` low rail (VAUX = VOUT + 0.3 V): at each turn-off the last driver stage charged the
+       switch gate from the 20u high-rail capacitor alone, since neither selector conducts with so little
+       between the rails. high_rail fell 0.8 V, the switch stayed partly on for about 1 us, and two
+       mismatch runs stopped in ngspice at that edge.
+     - costs reverse charge at low headroom, blocks threshold_hs
+     - The high-rail capacitor is 45u x 45u (3 pF), several times the switch gate, so high_rail falls
+       0.39 V and the gate reaches VIN - 0.1 V at once.
+     - threshold_hs, 30 samples at tt, ss and ff on the extracted core; holdoff_p at ss and ff.

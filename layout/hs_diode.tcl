@@ -221,11 +221,24 @@ foreach offset {-16.0 -17.6 -18.4 -19.2} {
 }
 rect m3 [expr {$x - 17.0}] [expr {$y - 1.4}] [expr {$x - 16.6}] 61.8
 
-# comp_n bias sinks on bias_n, centroids on the middle row
-set bias_order {D XM33 XM9 XM8 XM9 XM33 XM10 XM33 XM9 XM8 XM9 XM33 D}
+# input range hold XM40, drawn as XM5 in its own well on VOUT
+# viagate 0 keeps the gate in metal1, because the VSS landings cross the device in metal2
+column [mos pmos 0.5 40 1 viagate 0] 0.5 40 92.0 66.1 0 {{held cascode VOUT}} \
+    [dict create held 71.0 VOUT 113.0] {}
+rect m1 83.8 66.42 84.2 66.72
+stack {via1 via2} 84.0 66.57
+rect m3 83.8 65.6 84.2 67.17
+tap n 71.7 67.3 113.25 67.8
+via via1 112.8 67.55 0.1
+rect m2 112.6 66.0 113.2 67.7
+rect nwell 71.0 65.2 113.9 68.5
+
+# comp_n bias sinks on bias_n, centroids on the middle. XM41 sits beside XM10,
+# which it matches, and a dummy takes the mirror place of the single XM44.
+set bias_order {D D XM33 XM9 XM8 XM9 XM33 XM10 XM41 XM33 XM9 XM8 XM9 XM33 XM44 D}
 set bias_roles {
     XM8 {bias_n bias_n VSS} XM9 {tail bias_n VSS} XM10 {cascode bias_n VSS}
-    XM33 {sink bias_n VSS} D {VSS VSS VSS}
+    XM33 {sink bias_n VSS} XM41 {held bias_n VSS} XM44 {latch bias_n VSS} D {VSS VSS VSS}
 }
 
 set x 30.0
@@ -235,12 +248,12 @@ foreach unit $bias_order {
     lappend rows [dict get $bias_roles $unit]
 }
 set buses [dict create VSS [list [expr {$x + 10.7}] [expr {$x + 11.3}]]]
-foreach net {tail cascode sink} offset {11.0 11.8 12.6} {
+foreach net {tail cascode sink latch held} offset {11.0 11.8 12.6 13.4 14.2} {
     dict set buses $net [expr {$x - $offset}]
 }
 column [mos nmos 1.5 20] 1.5 20 $x $y 2.64 $rows $buses [dict create bias_n $x] \
     [list [expr {$x - 13.83}] [expr {$x + 11.13}]]
-set top [expr {$y + 2.64 * 12}]
+set top [expr {$y + 2.64 * ([llength $rows] - 1)}]
 tap p [expr {$x - 13.95}] [expr {$y - 1.6}] [expr {$x - 13.45}] [expr {$top + 1.6}]
 tap p [expr {$x + 10.75}] [expr {$y - 1.6}] [expr {$x + 11.25}] [expr {$top + 1.6}]
 rect via1 [expr {$x + 10.9}] [expr {$y - 1.3}] [expr {$x + 11.1}] [expr {$top + 1.3}]
@@ -248,6 +261,9 @@ rect m2 [expr {$x + 10.7}] [expr {$y - 1.4}] [expr {$x + 11.3}] [expr {$top + 1.
 foreach offset {0 -11.0 -11.8 -12.6} {
     rect m3 [expr {$x + $offset - 0.2}] [expr {$y - 1.4}] [expr {$x + $offset + 0.2}] [expr {$top + 1.4}]
 }
+# held runs only up to XM41 and latch only from XM44, so held has no bus beside it
+rect m3 15.6 74.6 16.0 97.32
+rect m3 16.4 112.76 16.8 114.0
 
 # comp_n output mirror XM11 and XM12, each drawn as two 1u/40u halves
 set x 66.0
@@ -314,7 +330,6 @@ via via2 48.5 95.8
 rect m2 50.415 95.65 52.9 95.95
 rect m1 50.0 95.8 50.565 97.165
 rect m3 51.3 92.8 51.7 110.7
-rect m3 17.2 109.08 17.6 110.7
 rect m4 17.2 110.3 51.7 110.7
 via via3 17.4 110.5 0.1
 via via3 51.5 110.5 0.1
@@ -330,6 +345,17 @@ stack {via2 via3} 52.6 94.0
 rect m4 52.4 94.25 53.8 94.65
 rect m5 53.0 94.0 54.2 95.0
 via via4 53.5 94.45 0.1
+
+# hold switch XM42 and latch switch XM43
+column [mos nmos 0.45 1] 0.45 1 46.6 93.0 0 {{OUT held VSS}} \
+    [dict create OUT 48.5 VSS {40.7 41.3}] [dict create held 46.6] {} 1
+column [mos nmos 0.45 1] 0.45 1 48.5 99.8 0 {{held OUT latch}} \
+    [dict create held 46.6 latch 50.3] [dict create OUT 48.5]
+rect m3 48.3 97.8 48.7 100.4
+rect m3 50.1 99.65 50.5 114.0
+via via3 50.3 113.8 0.1
+via via3 16.6 113.8 0.1
+rect m4 16.4 113.6 50.5 114.0
 
 # switch_hs driver: NAND of IN and EN (XM1 to XM4), inverters XM5/XM6 and XM7/XM8
 set x 96.0
@@ -436,20 +462,26 @@ via via3 126.0 95.0 0.1
 rect m3 125.8 94.8 126.2 95.2
 rect m3 127.3 96.9 127.7 97.0
 
-# XC3 on the high rail, bottom plate on VAUX
-place [magic::gencell_makecell sg13g2::cap_cmim w 20 l 20 doports 0] 100.6 102.5
-rect m6 110.0 109.1 113.6 110.9
-via via5 112.6 110.0 0.45
-rect m5 111.7 107.7 113.5 110.9
+# XC3 over the driver and selector, four 22.5u squares as XC5, bottom plate on VAUX
+place [magic::gencell_makecell sg13g2::cap_cmim w 22.5 l 22.5 nx 2 ny 2 doports 0] 102.5 90.9
+rect m5 102.0 66.6 103.0 115.2
+via via4 95.0 102.7
+
+# top plate to the high rail through a pad at the top right
+rect m6 89.53 115.2 91.17 116.4
+rect m6 113.83 115.2 115.47 116.4
+rect m6 89.53 115.74 129.0 117.38
+via via5 128.0 116.56 0.45
+rect m5 127.1 113.9 128.9 117.38
+stack {via3 via4} 128.0 114.4 0.6
+rect m3 127.8 107.9 128.2 114.5
 rect m3 112.6 105.3 113.0 108.3
-stack {via3 via4} 112.8 108.1 0.65
-rect m5 88.9 100.5 90.6 101.5
-rect m4 89.1 100.8 90.1 101.2
-via via4 89.3 101.0
+rect m3 112.6 107.9 128.2 108.3
 
 # channel: a metal4 trunk for each net, landings {x y} at the end of a metal3
 # bus, {x y m2} on a metal2 bar or {x y m1} on a tap. The fold trunks lie
 # between the quiet cascode and bias_n trunks, so both see the same load.
+# held, a high-impedance node, lies beside VOUT and away from VIN.
 set trunks {
     VSS {{2.0 64.6 m1} {13.5 64.6 m1} {41.0 74.6 m2} {87.0 75.6 m2} {89.9 75.3 m2}}
     cascode {{18.2 74.6} {84.0 48.72}}
@@ -461,7 +493,8 @@ set trunks {
     mirror {{66.0 75.6} {102.9 52.7}}
     OUT {{48.5 92.8} {81.0 46.14} {98.0 88.845}}
     closed {{96.0 79.82} {100.0 61.87} {102.2 80.8}}
-    VOUT {{9.4 72.6} {127.5 96.9}}
+    held {{15.8 74.6} {46.6 100.0} {71.0 65.95}}
+    VOUT {{9.4 72.6} {127.5 96.9} {113.0 65.95}}
     VIN {{25.99 4.66} {126.0 94.8}}
 }
 set y 64.6

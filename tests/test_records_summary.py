@@ -79,3 +79,46 @@ def test_a_run_without_exit_status_reads_as_unfinished(tmp_path):
     log.write_text("\n".join(line for line in log.read_text().splitlines() if not line.startswith("exit:")))
     assert records_summary.run_log(str(folder))["status"] is None
     assert "still running" in records_summary.state(records_summary.run_log(str(folder)))
+
+
+def write_start(folder, output):
+    point = folder / "spec" / "cold_start" / "ff"
+    point.mkdir(parents=True)
+    point.joinpath("command.log").write_text(output)
+    point.joinpath("header.spice").write_text("* ff\n.temp 70\n.param vdd=0.9\n")
+    (folder / "spec" / "table.md").write_text("| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |\n|---|---|---|---|---|---|---|---|\n")
+    folder.with_name(folder.name + ".log").write_text(
+        f"target: r1-ff\ncommand: signoff sim signoff/icerect.toml cold_start --out {folder}\nrevision: abc1234\nchanged: \nexit: 0\n")
+
+
+def test_a_start_is_read_from_the_bench_output_cycle_by_cycle(tmp_path):
+    folder = tmp_path / "r1-ff"
+    write_start(folder, "cycle  1: vout 0.3060 V, vaux 0.2060 V\ncycle  2: vout 0.4050 V, vaux 0.4720 V\n"
+                        "t_start_s = 0.52\ncycles = 2\n")
+    lines, _ = records_summary.cold_start([str(folder)], "signoff/icerect.toml")
+    assert "| read from | bench output |" in lines
+    assert "| t_start_s | 0.52 |" in lines
+    assert "| vdd in the header | 0.9 |" in lines
+    assert "| 2 | 0.4050, 0.4720 |" in lines
+
+
+def test_a_start_that_stopped_names_its_reason(tmp_path):
+    folder = tmp_path / "r1-ff"
+    write_start(folder, "cold_start: no attempt finished cycle 6\n")
+    lines, _ = records_summary.cold_start([str(folder)], "signoff/icerect.toml")
+    assert "| read from | none |" in lines
+    assert "ff did not finish: `no attempt finished cycle 6`" in lines
+
+
+def test_a_rail_case_run_again_after_a_stop_keeps_its_value_and_is_named(tmp_path):
+    folder = tmp_path / "threshold_hs.ss"
+    write_run(folder, [(5.0, 6.0)])
+    point = folder / "spec" / "threshold_hs" / "ss_sample_10001"
+    point.joinpath("run.log").unlink()
+    point.joinpath("command.log").write_text("threshold_mv = 5.5\nthreshold_mv = 6.5\nattempts = 2\nmaximum_step_us = 1.5\n")
+    point.joinpath("threshold_attempt1.log").write_text(STOPPED)
+    point.joinpath("threshold.log").write_text("threshold_mv = 5.5\nReset re-loads circuit * run\nthreshold_mv = 6.5\n")
+    lines, _ = records_summary.thresholds([str(folder)], "signoff/icerect.toml")
+    cells = table_row(lines)
+    assert cells[3:7] == ["2", "0", "5.50", "6.50"]
+    assert any("run again at a shorter maximum step: 10001 low at 0.403 ms" in line for line in lines)

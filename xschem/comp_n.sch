@@ -9,7 +9,7 @@ C {iopin.sym} -1900 600 0 1 {name=p1 lab=VSS}
 C {iopin.sym} -1900 -440 0 1 {name=p2 lab=IB}
 C {ipin.sym} -1900 -60 0 0 {name=p3 lab=INP}
 C {ipin.sym} -1900 -140 0 0 {name=p4 lab=INN}
-C {opin.sym} 3300 0 0 0 {name=p5 lab=OUT}
+C {opin.sym} 3900 0 0 0 {name=p5 lab=OUT}
 C {ipin.sym} -1900 -220 0 0 {name=p178 lab=CLOSED}
 N -1900 -600 -1620 -600 {}
 N -1620 -600 -1420 -600 {}
@@ -305,7 +305,9 @@ T {4 units: 10 nA pull-down, twice the pull-up, so both output edges slew at 5 n
 N 2500 0 2640 0 {}
 N 2640 0 2800 0 {}
 N 2800 0 3000 0 {}
-N 3000 0 3300 0 {}
+N 3000 0 3160 0 {}
+N 3160 0 3520 0 {}
+N 3520 0 3900 0 {}
 N 2640 0 2640 70 {}
 C {sg13g2_pr/cap_cmim.sym} 2640 100 0 0 {name=C4 model=cap_cmim w=12e-6 l=12e-6 m=1 spiceprefix=X}
 N 2640 130 2640 600 {}
@@ -316,3 +318,43 @@ N 2960 520 2960 600 {}
 N 3000 550 3000 600 {}
 N 3000 520 3000 550 {}
 T {gate at vss: leaks more than m31 when ib is open} 3040 440 0 0 0.2 0.2 {}
+T {input-range hold: COMP_1 reads VOUT only up to about VCTL + 0.2 V, so above VCTL the output is held low and the body diode conducts, as before READY} 3100 -120 0 0 0.2 0.2 {}
+N 3000 600 3160 600 {}
+N 3160 600 3320 600 {}
+N 3320 600 3480 600 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3180 520 0 1 {name=M42 l=1u w=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+N 3160 0 3160 490 {}
+N 3160 520 3160 550 {}
+N 3160 550 3160 600 {}
+N 3200 520 3200 400 {}
+N 3200 400 3320 400 {}
+T {holds OUT low, far stronger than the 5 nA pull-up} 2900 660 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3300 260 0 0 {name=M40 l=40u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 3320 200 0 1 {name=p179 lab=INN}
+N 3320 200 3320 230 {}
+N 3320 230 3320 260 {}
+C {lab_pin.sym} 3280 260 0 0 {name=p180 lab=cascode}
+N 3320 290 3320 330 {}
+N 3320 330 3320 400 {}
+N 3320 400 3320 490 {}
+C {lab_wire.sym} 3240 400 0 0 {name=p181 lab=held}
+T {as M5, in its own well on VOUT: one unit flows once VOUT passes VCTL} 3340 180 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3300 520 0 0 {name=M41 l=20u w=1.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 3280 520 0 0 {name=p182 lab=bias_n}
+N 3320 520 3320 550 {}
+N 3320 550 3320 600 {}
+T {1 unit, as M10} 3240 660 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3500 380 0 1 {name=M43 l=1u w=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+N 3320 330 3480 330 {}
+N 3480 330 3480 350 {}
+N 3520 380 3520 0 {}
+N 3480 380 3420 380 {}
+C {lab_pin.sym} 3420 380 0 0 {name=p185 lab=VSS}
+N 3480 410 3480 490 {}
+C {lab_pin.sym} 3480 450 0 1 {name=p183 lab=latch}
+T {adds M44 while OUT is high} 3540 340 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3460 520 0 0 {name=M44 l=20u w=1.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 3440 520 0 0 {name=p184 lab=bias_n}
+N 3480 520 3480 550 {}
+N 3480 550 3480 600 {}
+T {1 more unit while the switch is on: about 30 mV of hysteresis, so the hold cannot chatter against the comparator} 3440 660 0 0 0.2 0.2 {}

@@ -106,10 +106,10 @@ N 980 -540 820 -540 {}
 N 460 -100 460 -40 {}
 N 460 -40 1100 -40 {}
 T {130 um: 66 ohm at 1.85 v vsg, 56 to 82 over corners} 480 -90 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 400 -480 2 0 {name=C3 model=cap_cmim w=20e-6 l=20e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 400 -480 2 0 {name=C3 model=cap_cmim w=45e-6 l=45e-6 m=1 spiceprefix=X}
 N 400 -510 400 -560 {}
 N 400 -450 400 -400 {}
-T {to vaux: high_rail holds and follows a rail step while both selectors are off} -90 -470 0 0 0.2 0.2 {}
+T {to vaux: high_rail holds and follows a rail step while both selectors are off. 3 pF, several times the switch gate, so a turn-off at 0.3 v of headroom leaves high_rail 0.4 v down, not 0.8 v} -90 -470 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 640 -460 0 1 {name=M21 l=0.45u w=10u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 N 620 -490 620 -540 {}
 N 620 -540 620 -560 {}

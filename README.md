@@ -2,7 +2,7 @@
 
 icerect is an active voltage-doubler rectifier for electromagnetic vibration harvesters, built as hard IP on IHP SG13G2 with sg13_hv devices only. It takes the coil of a harvester (0.9 to 1.1 V peak, 10 to 50 Hz) and charges a split output capacitor for the microcontroller of a battery-less sensor node. It needs no supply of its own: a two-stage Dickson pump builds its auxiliary rail from the coil pin.
 
-Two active diodes take the place of the diodes of a voltage doubler. Each is a comparator whose input pair is unbalanced by a ratio of unit fingers, so its switch opens just before the forward voltage reaches zero. The offset is large enough that no mismatch sample moves the turn-off threshold below zero, so the diode never conducts in reverse. The control (bias and both comparators) runs on about 110 nA. While a switch is open, a unit of the bias mirror is added to its comparator's first stage, which raises the turn-on threshold to 30 to 40 mV and leaves the turn-off threshold in place, so the open coil cannot close the switch again just after turn-off.
+Two active diodes take the place of the diodes of a voltage doubler. Each is a comparator whose input pair is unbalanced by a ratio of unit fingers, so its switch opens just before the forward voltage reaches zero. The offset is large enough that no mismatch sample moves the turn-off threshold below zero, so the diode never conducts in reverse. The control (bias and both comparators) runs on about 110 nA. While a switch is open, a unit of the bias mirror is added to its comparator's first stage, which raises the turn-on threshold to 30 to 40 mV and leaves the turn-off threshold in place, so the open coil cannot close the switch again just after turn-off. COMP_1 reads VOUT only up to about 0.2 V above its supply, so early in a start, while VOUT stands above VCTL, its output is held low and the PMOS switch's body diode conducts, as it does before READY.
 
 ## Block diagram
 
@@ -74,7 +74,7 @@ Two commands do all the set-up on a machine with the PDK, ngspice, xschem and si
 | Command | What it does |
 |---|---|
 | `make steady` | netlists the schematics, draws the core and runs the steady bench at typical and 1.0 V peak, ending with PCE and VOUT (`VDD=1.1` runs another peak) |
-| `make test` | netlists the schematics, draws the core, runs the measurement tests, then `signoff run` on every configuration in `signoff/`, and prints `signoff/pending` |
+| `make test` | netlists the schematics, draws the core, runs the measurement tests, then `signoff run` on every configuration in `signoff/` side by side, prints each run's log (build/test/) and `signoff/pending` |
 | `make layout` | draws the hs_diode core with Magic into build/layout/hs_diode.gds |
 | `make records` | the runs recorded outside CI in doc/corners.md (`make -k records` carries on past a failed run) |
 
@@ -87,7 +87,7 @@ CI runs `bash .ci/run`, which installs the missing packages and then calls `make
 | xschem/ | leaf schematics: pump, bias, comp_n, comp_p, switch_hs, switch_ls |
 | spice/ | hs_diode, ls_diode and the top level icerect |
 | layout/ | Magic Tcl script of the hs_diode core |
-| bench/ | ngspice decks, the steady command and the configuration of the runs outside CI |
+| bench/ | ngspice decks, the steady, cold-start and threshold commands, and the configuration of the runs outside CI |
 | measure/ | measurement code read by the benches |
 | signoff/ | configurations (icerect of kind models, hs_diode of kind analog), locked limits, pending list |
 | tests/ | measurement tests, their cases, planted faults |

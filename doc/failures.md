@@ -32,14 +32,16 @@ Each entry gives what went wrong, its cause and the fix.
 - The first cut of that hysteresis was switched by the comparator's own output. The output slews for about 100 us and the driver flips near mid-rail, so the hysteresis was still on when the switch closed. The closed switch pulled V_AK from the 35 mV turn-on level to about 22 mV, below the turn-on level, and the low side toggled ten times at each turn-on (ss). The hysteresis is now switched by the driver's own first inverter (CLOSED, a new port of each switch and comparator), so it follows the switch exactly.
 - With the hysteresis switch between its current source and the first-stage output, the switch's gate edge at each turn-on (CLOSED rising in nanoseconds) coupled charge into the stage node, the wrong way for the decision just made, while the driver chain sat at its trip point. In the 50 Hz steady run at tt, 1.1 V this stopped ngspice at almost every high-side turn-on (6 of 12 runs of 0.1 s with maximum steps of 3.5 to 9.5 us). The switch now sits on the supply side of its current source, so its gate edge lands on a node that the current source isolates from the stage, and the same 12 runs all finished.
 - holdoff_p missed at -0.114 V at ss. With VAUX and VOUT equal, neither selector of high_rail conducts, and the rail sat 113 mV below them, held up only by the selectors' source junctions against the switch gate's leakage. Selectors of 10u in place of 2u lift it to 40 mV below. After the bench's 10 us rail step with VOUT at 0.3 V, high_rail had first discharged into VOUT and then recovered only through a selector at 0.3 V of gate drive, and the gate sat 98 mV below VOUT. The high-rail capacitor now returns to VAUX in place of VSS, so high_rail is lifted with every rail step, and holdoff_p read +0.235 V at ss and -0.005 V at ff on the schematic. With the board reservoir in the deck and the extracted core it reads +0.036 V at ss and -0.005 V at ff.
+- The finished start at ff, 1.1 V peak missed start_fallback (18.3 mV) and start_reverse_hs (10.0%). In the cycle after READY both switches lifted VOUT from 1.13 to 1.90 V while the pump had VAUX at 1.05 V. COMP_1 reads VOUT only up to about VCTL + 0.2 V, so in the next cycle it never closed the switch, the body diode did not conduct at the 0.15 V of V_AK left, and VOUT fell 18.3 mV under the load. The reverse figure of that cycle was the switch's off-state leakage (43 pC, as in every other cycle) over the 0.41 nC that the body diode carried. COMP_1 now holds its output low while VOUT is above VCTL (XM40 to XM44), so the high side stops before VOUT outruns the rail and the output then rises with VAUX. XM40 copies the cascode bias device XM5 with its source on VOUT and works against one sink unit, so the hold trips where VOUT passes VCTL at every corner.
+- The first cut of that hold had no hysteresis. Where VOUT and VCTL were equal it sat half on, fought the comparator's 5 nA pull-up at each turn-on, and toggled with it, and the 1.1 V start at tt stopped in ngspice in all four attempts of its sixth cycle. One more sink unit, switched in by the comparator output while it is high, gives the hold about 30 mV of hysteresis. Four units (about 0.1 V) let VOUT climb to 1.72 V before the hold, and the output then fell 57 mV while VAUX caught up. With one unit both 1.1 V starts meet the start rows on the schematic (fallback 0 mV, reverse 0.015% at ff and 0.024% at tt). The hold costs start time at ss, because COMP_1 there works to higher VOUT than at ff: 0.37 s became 0.52 s at 0.9 V peak and 0.48 s became 0.68 s at 0.8 V peak (limit 1.0 s), on the schematic.
+- At a turn-off with 0.3 V of headroom (VAUX = VOUT + 0.3 V, as in the threshold decks' low rail) the last driver stage took the switch gate's charge from the 20u high-rail capacitor alone, because neither selector conducts with so little between the rails. high_rail fell 0.8 V below VAUX, the gate stopped 0.69 V below VIN, and the switch stayed partly on for about 1 us until the selector's source junction had refilled high_rail from VAUX. Two threshold runs stopped in ngspice at that edge ('trouble with node vaux'). XC3 is now 45u x 45u (3 pF), the dip is 0.39 V and the gate reaches VIN - 0.1 V at once. All 90 schematic runs of threshold_hs then finished (3.97 to 12.81 mV), and holdoff_p rose to +0.031 V at ss and +0.014 V at ff.
 
 ## benches
 
 - Long transient runs stop with 'Timestep too small' at a switch edge, most often naming the main diode of a pump Schottky. A 0.1 s run of the steady deck at 50 Hz, tt and 1.1 V peak, repeated at twelve maximum steps from 3.5 to 9.5 us, was the test case, with abstol 1e-11 and vntol 1e-5 already added to the options. Failing runs: 6 of 12 as it stood, 8 of 12 with reltol 1e-3, 7 of 12 with reltol 3e-4, 5 of 12 with trtol 1, 3 of 12 with gmin 1e-11, 4 of 12 with the KLU solver, 2 and 3 of 12 with 0.1 Ohm of series resistance in every board capacitor, 8 of 12 with 1 Ohm, 6 and 7 of 12 with a slower switch-gate pull-down, and 0 of 12 with the hysteresis switch moved to the supply side (above). The options keep abstol 1e-11 and vntol 1e-5. abstol alone let three shorter failing steady runs (tt, ss, ff) finish, and the two loosen the test only for currents below 100 nA and nodes below 0.1 V. ngspice also ran two threads per run by default, which made a failure time irreproducible from one run to the next. Every deck now sets num_threads=1.
 - The start rows at 1.1 V peak (start_fallback, start_reverse_hs, start_reverse_ls) had no value, because every start run stopped in ngspice in a pump Schottky before its end. The 2 s run of the first circuit stopped at 0.43 s (tt) and 0.38 s (ff). The deck now runs a cycle at a time and ends three whole cycles after VAUX has risen 0.3 V above VOUT, and it stopped at 0.528 s at tt. With abstol 1e-11 and vntol 1e-5 it stopped at 0.828 s (tt) and 0.718 s (ff), with trapezoidal integration at 0.718 s (tt), and with trtol 10 at 0.928 s (tt). At ff and 0.9 V peak it ran to 1.478 s, and over the 14 cycles up to the stop VOUT rose at every cycle end and the switches carried 0.00035% (high side) and 0.00009% (low side) reverse charge (doc/corners.md). Run a cycle at a time (below), both runs at 1.1 V now reach their end at 1.4 s.
-- The finished start at ff, 1.1 V peak misses start_fallback (18.3 mV) and start_reverse_hs (10.0%). In its fourth cycle VOUT stood at 1.90 V and VAUX at 1.05 V, 0.85 V apart, beyond COMP_1's input range of VCTL + 0.2 V, and the high-side switch conducted backwards until VOUT had fallen to 1.886 V. At tt the same start met all three rows. No fix is built yet: the high side needs holding off while VOUT is more than about 0.2 V above VCTL.
 - A steady run of ten cycles stopped at one switch edge or another in more than half of its attempts on the extracted core, so three or four whole attempts could all fail. steady and cold_start now run a cycle at a time. Each cycle starts from every node voltage at the end of the one before, held by .ic through the operating point, except the coil and its pin, which the operating point solves at the cycle boundary where the coil current is near zero. A cycle that stops is run again alone at the next maximum step (10, 7, 5 and 4 us). The first chunked steady run at tt, 1.0 V peak gave 95.99% PCE, 1.850 V and two gate transitions a cycle on each side, with the sixth cycle finished on its second attempt.
-- The threshold decks stopped in about 1.5% of their mismatch runs (35 of 2400 in the 300-sample runs), with 'trouble with node vaux' while the rail and READY came up or at the turn-off. VAUX was fed through 10 Ohm alone. Each block deck now holds the board's 470 nF reservoir on VAUX with VCTL taken from it, and twelve of the failing samples rerun with it all finished. On the extracted core the turn-off edge still stopped 6 of 90 samples at a 4 us maximum step, and none of 68 at 2 us, which the threshold decks now use. One COMP_2 sample still stopped at 2 us and finished once the reservoir had 0.1 Ohm of series resistance, as a board capacitor has, which bounds the conductance that the stiff VAUX node adds at the smallest steps.
+- The threshold decks stopped in about 1.5% of their mismatch runs (35 of 2400 in the 300-sample runs), with 'trouble with node vaux' while the rail and READY came up or at the turn-off. VAUX was fed through 10 Ohm alone. Each block deck now holds the board's 470 nF reservoir on VAUX with VCTL taken from it, and twelve of the failing samples rerun with it all finished. On the extracted core the turn-off edge still stopped 6 of 90 samples at a 4 us maximum step, and none of 68 at 2 us, which the threshold decks now use. One COMP_2 sample still stopped at 2 us and finished once the reservoir had 0.1 Ohm of series resistance, as a board capacitor has, which bounds the conductance that the stiff VAUX node adds at the smallest steps. Two samples of threshold_hs on the extracted core (tt 20 at its turn-off, ss 21 at READY) still stopped with 'trouble with node vaux'. Each finished at maximum steps of 1, 1.5 and 3 us, with 0.5 Ohm in the reservoir and with trtol 3, so the stop moved with any change. The threshold decks now take the tolerances of steady's decks (abstol 1e-11, vntol 1e-5), with which both finished. On the circuit with COMP_1's input-range hold, two other samples at tt stopped at the turn-off edge on the schematic, which the larger high-rail capacitor (active diodes, above) cured on the schematic. On the extracted core one of 90 runs still stopped at the turn-off (ff sample 10), and at a 1 us maximum step another one did (ff sample 1), so the stop moves with the step and no single step clears every sample. threshold_hs and threshold_ls are now run by bench/threshold.py, which runs the deck again at 1.5 us and then 1 us when ngspice stops, and prints the attempt and the step that gave its values. The stopped attempts keep their logs.
 
 - xschem exits with status 10 when its netlister finds a problem, such as a port label that nothing connects to, while still writing a netlist. The Makefile lets that status fail the build.
 - The operating point of the whole IP fails gmin and source stepping, and ngspice's transient fallback then drops the .ic values, so the first steady runs started from an output of 0.4 V in place of 1.85 V. steady now reads the IP's node voltages at the end of an idle run and gives them as .nodeset, after which the operating point converges with the precharge held, and it fails if the fallback is ever taken.
