@@ -42,7 +42,7 @@ Two active diodes take the place of the diodes of a voltage doubler. Each is a c
 
 ## Results
 
-The hs_diode core (COMP_1, its filter and driver, and the PMOS switch) is drawn by layout/hs_diode.tcl, a Magic script, in 14,450 um2 (doc/hs_diode_layout.png). It passes the kit's DRC and matches its schematic in LVS. Every figure below comes from the extracted hs_diode core with the pump, bias and ls_diode on the schematic, except the low-side rows, which concern ls_diode alone on the schematic. Each was printed by `signoff run` in `make test` (`bash .ci/run`) on a clean clone of revision 14378f8. Steady figures are measured over the last two of ten cycles at 10 Hz, 40 kOhm load.
+The hs_diode core (COMP_1, its filter and driver, and the PMOS switch) is drawn by layout/hs_diode.tcl, a Magic script, in 14,960 um2 (doc/hs_diode_layout.png). It passes the kit's DRC and matches its schematic in LVS. Every figure below comes from the extracted hs_diode core with the pump, bias and ls_diode on the schematic, except the low-side rows, which concern ls_diode alone on the schematic. Each was printed by `signoff run` in `make test` (`bash .ci/run`) on a clean clone of revision 14378f8. Steady figures are measured over the last two of ten cycles at 10 Hz, 40 kOhm load.
 
 | Figure | Limit | tt, 27 C, 1.0 V | ss, 0 C, 0.9 V | ff, 70 C, 1.1 V |
 |---|---|---|---|---|
@@ -61,7 +61,7 @@ The hs_diode core (COMP_1, its filter and driver, and the PMOS switch) is drawn 
 | lowest PMOS gate above VOUT while held off | at least -0.1 V | | 0.036 V | -0.005 V |
 | switch on-resistance at 0.4 mA, high / low | 50 to 80 Ohm at tt, 50 to 100 Ohm | 66 / 56 Ohm | 82 / 59 Ohm | 56 / 56 Ohm |
 
-The model's agreement with the transistors is not measured, because the Verilog-A model is not built yet. The rows that are not met, and the parts not built, are listed in `signoff/pending`: among them the start at 1.1 V peak at ff, where the high-side switch conducts backwards in the cycle in which VOUT stands 0.85 V above VAUX, and the threshold runs that ngspice stops.
+The model's agreement with the transistors is not measured, because the Verilog-A model is not built yet. The table above is from revision 14378f8 and has not been brought up to date. In the CI run of revision 08472ff (COMP_1 with its input-range hold, 3 pF high-rail capacitor), hs_diode signed off (SIGNOFF PASS, 14,960 um2, COMP_1 threshold 2.10 to 13.09 mV over 180 values), the start rows at 1.1 V peak were met at tt and ff, and holdoff_p missed at ff (-0.301 V). The rows that are not met, and the parts not built, are listed in `signoff/pending`.
 
 ## Sign-off
 
