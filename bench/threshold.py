@@ -70,7 +70,7 @@ def main():
         return 1
 
     for line in log.splitlines():
-        if line.startswith(("threshold_mv", "no turn-off")):
+        if line.startswith(("threshold_mv", "no turn-off", "no reading")):
             print(line)
     print(f"attempts = {attempt}")
     print(f"maximum_step_us = {step}")

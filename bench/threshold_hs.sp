@@ -46,9 +46,16 @@ foreach rail $rails
   meas tran crossing when v(xdut.x2.gate)=$&half rise=1 from=1m
   if crossing > 0
     let anode_cathode = v(vin) - v(vout)
+    * a failed meas keeps the value of the rail case before, so a sentinel marks it
+    let vak = -1000
     meas tran vak find anode_cathode at=$&crossing
-    let threshold = 1000 * vak
-    echo "threshold_mv = $&threshold"
+    if vak eq -1000
+      echo "no reading at the turn-off in the $rail rail case"
+      echo "threshold_mv = nan"
+    else
+      let threshold = 1000 * vak
+      echo "threshold_mv = $&threshold"
+    end
   else
     echo "no turn-off in the $rail rail case"
     echo "threshold_mv = nan"

@@ -357,4 +357,4 @@ C {sg13g2_pr/sg13_hv_nmos.sym} 3460 520 0 0 {name=M44 l=20u w=1.5u ng=1 m=1 mode
 C {lab_pin.sym} 3440 520 0 0 {name=p184 lab=bias_n}
 N 3480 520 3480 550 {}
 N 3480 550 3480 600 {}
-T {1 more unit while the switch is on: about 30 mV of hysteresis, so the hold cannot chatter against the comparator} 3440 660 0 0 0.2 0.2 {}
+T {1 more unit while the switch is on: hysteresis of roughly 30 mV (estimate), so the hold cannot chatter against the comparator} 3440 660 0 0 0.2 0.2 {}
