@@ -75,12 +75,14 @@ define record
 	  $(1) --out $(2) 2>&1; echo "exit: $$?"; } > $(2).log
 endef
 
-# the longest runs, about 45 CPU minutes each
+# the longest runs; RECORD_JOBS sets the ngspice runs side by side
+RECORD_JOBS ?= 3
+
 r3:
-	$(call record,signoff sim signoff/icerect.toml threshold_hs --corner ss --samples 300 --seed 1 -j 3,$(RUNS)/r3/threshold_hs.ss)
-	$(call record,signoff sim signoff/icerect.toml threshold_hs --corner ff --samples 300 --seed 1 -j 3,$(RUNS)/r3/threshold_hs.ff)
-	$(call record,signoff sim signoff/icerect.toml threshold_ls --corner ss --samples 300 --seed 1 -j 3,$(RUNS)/r3/threshold_ls.ss)
-	$(call record,signoff sim signoff/icerect.toml threshold_ls --corner ff --samples 300 --seed 1 -j 3,$(RUNS)/r3/threshold_ls.ff)
+	$(call record,signoff sim signoff/icerect.toml threshold_hs --corner ss --samples 300 --seed 1 -j $(RECORD_JOBS),$(RUNS)/r3/threshold_hs.ss)
+	$(call record,signoff sim signoff/icerect.toml threshold_hs --corner ff --samples 300 --seed 1 -j $(RECORD_JOBS),$(RUNS)/r3/threshold_hs.ff)
+	$(call record,signoff sim signoff/icerect.toml threshold_ls --corner ss --samples 300 --seed 1 -j $(RECORD_JOBS),$(RUNS)/r3/threshold_ls.ss)
+	$(call record,signoff sim signoff/icerect.toml threshold_ls --corner ff --samples 300 --seed 1 -j $(RECORD_JOBS),$(RUNS)/r3/threshold_ls.ff)
 	python3 bench/records_summary.py thresholds $(addprefix $(RUNS)/r3/threshold_,hs.ss hs.ff ls.ss ls.ff) > $(RUNS)/r3.md
 
 # the rows with settle=1 add a second, longer start at the same point

@@ -180,10 +180,10 @@ C {sg13g2_pr/cap_cmim.sym} 2200 -400 0 0 {name=C8 model=cap_cmim w=6e-6 l=6e-6 m
 C {lab_pin.sym} 2200 -430 0 0 {name=l121 lab=VCTL}
 C {lab_pin.sym} 2200 -370 0 0 {name=l122 lab=idle}
 T {C8 6u x 6u lifts idle with every VCTL rise, so the start-up leg is on during ramps} 2240 -420 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 2600 -400 0 0 {name=C9 model=cap_cmim w=30e-6 l=30e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 2600 -400 0 0 {name=C9 model=cap_cmim w=40e-6 l=40e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 2600 -430 0 0 {name=l123 lab=READY}
 C {lab_pin.sym} 2600 -370 0 0 {name=l124 lab=VSS}
-T {C9 30u x 30u on a quarter of IB delays READY by about 0.3 ms, so a comparator output left high at power-up has settled low before EN lets it through} 2640 -420 0 0 0.2 0.2 {}
+T {C9 40u x 40u (2.4 pF) on a quarter of IB holds READY low until a comparator output left high at power-up has settled low; 30u x 30u lost that race at ff} 2640 -420 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 400 -60 0 0 {name=M15 l=8u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 -90 0 1 {name=l125 lab=pbias}
 C {lab_pin.sym} 380 -60 0 0 {name=l126 lab=idle}

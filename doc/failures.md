@@ -35,7 +35,7 @@ Each entry gives what went wrong, its cause and the fix.
 - The finished start at ff, 1.1 V peak missed start_fallback (18.3 mV) and start_reverse_hs (10.0%). In the cycle after READY both switches lifted VOUT from 1.13 to 1.90 V while the pump had VAUX at 1.05 V. COMP_1 reads VOUT only up to about VCTL + 0.2 V, so in the next cycle it never closed the switch, the body diode did not conduct at the 0.15 V of V_AK left, and VOUT fell 18.3 mV under the load. The reverse figure of that cycle was the switch's off-state leakage (43 pC, as in every other cycle) over the 0.41 nC that the body diode carried. COMP_1 now holds its output low while VOUT is above VCTL (XM40 to XM44), so the high side stops before VOUT outruns the rail and the output then rises with VAUX. XM40 copies the cascode bias device XM5 with its source on VOUT and works against one sink unit, so the hold trips where VOUT passes VCTL at every corner.
 - The first cut of that hold had no hysteresis. Where VOUT and VCTL were equal it sat half on, fought the comparator's 5 nA pull-up at each turn-on, and toggled with it, and the 1.1 V start at tt stopped in ngspice in all four attempts of its sixth cycle. One more sink unit, switched in by the comparator output while it is high, gives the hold hysteresis, about 30 mV by estimate from the doubled sink current (not measured). Four units (about 0.1 V) let VOUT climb to 1.72 V before the hold, and the output then fell 57 mV while VAUX caught up. With one unit both 1.1 V starts meet the start rows on the schematic (fallback 0 mV, reverse 0.015% at ff and 0.024% at tt). The hold costs start time at ss, because COMP_1 there works to higher VOUT than at ff: 0.37 s became 0.52 s at 0.9 V peak and 0.48 s became 0.68 s at 0.8 V peak (limit 1.0 s), on the schematic.
 - At a turn-off with 0.3 V of headroom (VAUX = VOUT + 0.3 V, as in the threshold decks' low rail) the last driver stage took the switch gate's charge from the 20u high-rail capacitor alone, because neither selector conducts with so little between the rails. high_rail fell 0.8 V below VAUX, the gate stopped 0.69 V below VIN, and the switch stayed partly on for about 1 us until the selector's source junction had refilled high_rail from VAUX. Two threshold runs stopped in ngspice at that edge ('trouble with node vaux'). XC3 is now 45u x 45u (3 pF), the dip is 0.39 V and the gate reaches VIN - 0.1 V at once. All 90 schematic runs of threshold_hs then finished (3.97 to 12.81 mV), and holdoff_p rose to +0.031 V at ss and +0.014 V at ff.
-- holdoff_p read -0.301 V at ff on the extracted core once COMP_1 had its input-range hold. With the rail stepped to 0.6 V and VOUT at 0.3 V, COMP_1's output, high at power-up, was still settling at about 130 us when READY rose, and the enable gate closed the switch for about 10 us. Removing the hold's two sink units on bias_n (XM41, XM44) from the extracted netlist restored +0.30 V, which points at their gate load on bias_n and shows how close the race between READY and the comparator already was (the slower settling itself was not measured). A 40u x 40u READY capacitor in place of 30u x 30u gave +0.014 V at ff and -0.011 V at ss in that deck. The change is not yet made.
+- holdoff_p read -0.301 V at ff on the extracted core once COMP_1 had its input-range hold. With the rail stepped to 0.6 V and VOUT at 0.3 V, COMP_1's output, high at power-up, was still settling at about 130 us when READY rose, and the enable gate closed the switch for about 10 us. Removing the hold's two sink units on bias_n (XM41, XM44) from the extracted netlist restored +0.30 V, which points at their gate load on bias_n and shows how close the race between READY and the comparator already was (the slower settling itself was not measured). C9 is now 40u x 40u (2.4 pF) in place of 30u x 30u, which holds READY low for longer, and holdoff_p reads -0.011, +0.181 and +0.014 V at ss, tt and ff on the extracted core (`signoff sim signoff/icerect.toml holdoff bias_start --corner ss,tt,ff`). The cold starts at ss took 0.516 s at 0.9 V peak and 0.677 s at 0.8 V peak in the same tree, against 0.52 s and 0.68 s with the smaller capacitor.
 
 ## benches
 
