@@ -32,11 +32,13 @@ xls vin_ls pgnd vaux vctl 0 ib2 ready ls_diode
 
 .control
 set num_threads=1
-tran 5u 1.5m uic
+* READY rises after 1.2 ms at ss, 0 C, so the switches are read from 2.7 ms; at the default 5 us
+* maximum step the READY edge stopped ngspice at ff, 70 C, 0.9 V peak with bcs passives
+tran 5u 3m 0 2u uic
 let drop_hs = v(vin_hs) - v(vout)
 let drop_ls = v(pgnd) - v(vin_ls)
-meas tran vak_hs avg drop_hs from=1.2m to=1.5m
-meas tran vak_ls avg drop_ls from=1.2m to=1.5m
+meas tran vak_hs avg drop_hs from=2.7m to=3m
+meas tran vak_ls avg drop_ls from=2.7m to=3m
 let ron_hs = vak_hs / 0.4m
 let ron_ls = vak_ls / 0.4m
 echo "ron_hs_ohm = $&ron_hs"
