@@ -86,7 +86,8 @@ def run_step(header, netlist, vdd, folder):
 
 
 def cycle_figures(columns, start, stop):
-    cut = window(columns, start, stop)
+    # a run started with uic writes its first point at 10 ns, not at zero
+    cut = window(columns, max(start, columns["time"][0]), stop)
     figures = {}
     for side, name in (("hs", "i(vout_pin)"), ("ls", "i(vpgnd_pin)")):
         forward, reverse = metrics.split_charge(cut["time"], cut[name])
