@@ -172,9 +172,10 @@ needed a change to the circuit or a bench, and each is shown by the run named be
    * - C2
      - comp_n.sch and switch_hs.sch were grids of devices joined by net labels, with no wires.
      - hinders review and layout
-     - Both are redrawn by hand with supplies at top and bottom and signal from left to right. The other four
-       schematics follow.
-     - The sorted netlists before and after the redraw, compared once and found equal device for device.
+     - Both are redrawn by hand with supplies at top and bottom and signal from left to right. bias.sch,
+       comp_p.sch, pump.sch and switch_ls.sch followed in the same way, and the bias start-up fault was
+       remade against the new bias.sch.
+     - The sorted netlists before and after each redraw, compared once and found equal device for device.
    * - C3
      - ``steady``'s idle-load run wrote every node of a 20 ms run (35 MB a corner) to read one point.
      - minor
@@ -212,7 +213,8 @@ needed a change to the circuit or a bench, and each is shown by the run named be
      - threshold_hs and threshold_ls, 30 samples at tt, ss and ff. Twelve of the stopped samples finished
        with the reservoir. On the extracted core single samples still stopped at the turn-off, a different
        one at each maximum step, so bench/threshold.py runs a stopped deck again at 1.5 us and then 1 us and
-       prints the step it used. The 300-sample runs are not yet repeated on this revision.
+       prints the step it used. The 300-sample runs of revision 54ae89d gave all 2400 values, 20 of them at
+       1.5 us (doc/corners.md).
    * - C9
      - ``cold_start`` with settle=1 at ff, 1.1 V peak: in the cycle after READY both switches lifted VOUT to
        1.90 V while VAUX stood at 1.05 V. COMP_1 reads VOUT only up to about VCTL + 0.2 V, so in the next
@@ -233,3 +235,12 @@ needed a change to the circuit or a bench, and each is shown by the run named be
      - The high-rail capacitor is 45u x 45u (3 pF), several times the switch gate, so high_rail falls
        0.39 V and the gate reaches VIN - 0.1 V at once.
      - threshold_hs, 30 samples at tt, ss and ff on the extracted core; holdoff_p at ss and ff.
+   * - C11
+     - ``holdoff`` at ff on the extracted core, rail stepped to 0.6 V with VOUT at 0.3 V: once COMP_1 had its
+       input-range hold, READY rose at about 130 us while the comparator output, high at power-up, was still
+       settling, and the switch closed for about 10 us (row holdoff_p, -0.301 V).
+     - blocks holdoff_p
+     - The READY capacitor C9 is 40u x 40u (2.4 pF) in place of 30u x 30u, so READY rises later. At ss,
+       0 C it then rises after 1.2 ms, so ``ron`` reads the switches from 2.7 ms in place of 1.2 ms.
+     - Row holdoff_p at ss and ff; ron at every corner and at the four crossings; cold_start at ss
+       (0.516 s and 0.677 s at 0.9 V and 0.8 V peak).

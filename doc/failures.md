@@ -49,3 +49,6 @@ Each entry gives what went wrong, its cause and the fix.
 - Long runs stopped with a too-small time step inside the kit's Schottky model (most often the main diode of the pump's first stage), at all corners and at times that moved with every change of option. A 1 fF shunt on every node (cshunt), a larger iteration limit, a looser charge tolerance with a larger truncation factor, a larger gmin, backward Euler and a lower reltol were tried on the same runs: none removed it, and the loose charge tolerance made the threshold decks fail in turn, so only cshunt was kept. The first circuit's steady run used a maximum step of 10 us (5 us and 10 us passed an ff run that failed at 20 and 50 us), with two more whole-run attempts at 7 and 5 us. steady and cold_start now start at 10 us and retry a stopped cycle alone at 7, 5 and 4 us (below).
 - A starved gate driver (about 1 uA into 3 pF) was tried on both switches to slow the edges at which the coil current commutates into the pump diodes. It did not remove the time-step failures, and at a 0.6 to 1.0 V rail it could not lift the PMOS gate against a half-on pull-down, so holdoff failed by 0.9 V. The high side is back on its strong driver. The low side keeps the slower driver, whose hold-off (gate near VSS) is unaffected.
 - Single mismatch samples of threshold_hs stopped with a too-small time step while VOUT and VAUX ramped up together. The decks now bring VOUT up after the rail, as in a start, and use a maximum step of 4 us.
+- With the 2.4 pF READY capacitor, ron read 1065 Ohm for the high side at ss, 0 C and 1.1 V peak (crossing ss_high), because it averaged V_AK from 1.2 to 1.5 ms and READY had not yet risen, so both switches were still off. At ff, 70 C, 0.9 V peak with bcs passives the READY edge stopped ngspice at 0.435 ms. The deck now runs to 3 ms at a 2 us maximum step and reads from 2.7 ms, and gave 50.7 to 82.2 Ohm at ss, tt, ff and the four crossings.
+- The amplitude step at ss on the extracted core stopped in ngspice at 10 us and 7 us, and at 5 us its operating point fell back to a transient one, so the fourth attempt started from the idle state with uic. That run wrote its first point at 10 ns, and the bench refused to read the first cycle from zero. The first cycle is now read from the first point of the run.
+
