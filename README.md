@@ -42,26 +42,29 @@ Two active diodes take the place of the diodes of a voltage doubler. Each is a c
 
 ## Results
 
-The hs_diode core (COMP_1, its filter and driver, and the PMOS switch) is drawn by layout/hs_diode.tcl, a Magic script, in 14,960 um2 (doc/hs_diode_layout.png). It passes the kit's DRC and matches its schematic in LVS. Every figure below comes from the extracted hs_diode core with the pump, bias and ls_diode on the schematic, except the low-side rows, which concern ls_diode alone on the schematic. Each was printed by `signoff run` in `make test` (`bash .ci/run`) on a clean clone of revision 14378f8. Steady figures are measured over the last two of ten cycles at 10 Hz, 40 kOhm load.
+The hs_diode core (COMP_1, its filter and driver, and the PMOS switch) is drawn by layout/hs_diode.tcl, a Magic script, in 14,960 um2 (doc/hs_diode_layout.png). It passes the kit's DRC and matches its schematic in LVS (SIGNOFF PASS for signoff/hs_diode.toml). Every figure below comes from the extracted hs_diode core with the pump, bias and ls_diode on the schematic, except the low-side threshold and comp_p rows, which concern ls_diode alone on the schematic. Each was printed by `signoff run` in `make test` (`bash .ci/run`) on a clean clone of revision 0446d60. Steady figures are measured over the last two of ten cycles at 10 Hz, 40 kOhm load.
 
 | Figure | Limit | tt, 27 C, 1.0 V | ss, 0 C, 0.9 V | ff, 70 C, 1.1 V |
 |---|---|---|---|---|
 | PCE | at least 85% (92% stretch at tt) | 95.99% | 95.90% | 94.46% |
 | mean output | at least 1.55 V | 1.850 V | 1.660 V | 2.033 V |
-| reverse charge, high side | at most 1% | 0.00004% | 0.00003% | 0.00003% |
+| reverse charge, high side | at most 1% | 0.00003% | 0.00003% | 0.00003% |
 | reverse charge, low side | at most 1% | 0.0000015% | 0.0000002% | 0.00014% |
 | gate transitions a cycle, high / low side | at most 2.5 | 2 / 2 | 2 / 2 | 2 / 2 |
-| control current from VCTL | at most 200 nA at tt | 108 nA | 72 nA | 183 nA |
+| control current from VCTL | at most 200 nA at tt | 108 nA | | |
 | VAUX above VOUT | at least 0.3 V | 1.05 V | 0.84 V | 0.71 V |
-| highest VAUX at 1.1 V peak, 10 and 50 Hz | below 3.3 V | 3.291 V | 3.239 V | 3.119 V |
-| turn-off threshold, high side, extracted, 30 samples, two rails | 0 to 20 mV | 6.1 to 9.0 mV (59 of 60) | 4.1 to 7.1 mV (59 of 60) | 8.6 to 11.5 mV |
-| turn-off threshold, low side, 30 samples, two rails | 0 to 20 mV | 5.7 to 9.5 mV | 3.6 to 7.6 mV | 8.3 to 11.9 mV |
-| cold start to 1.3 V, 0.9 V peak | within 1 s at ss | | 0.366 s | |
-| cold start to 1.3 V, 0.8 V peak (stretch) | within 1 s at ss | | 0.475 s | |
-| lowest PMOS gate above VOUT while held off | at least -0.1 V | | 0.036 V | -0.005 V |
+| highest VAUX at 1.1 V peak, 10 and 50 Hz | below 3.3 V | 3.291 V | 3.238 V | 3.119 V |
+| turn-off threshold, high side, extracted, 30 samples, two rails | 0 to 20 mV | 4.95 to 10.47 mV | 2.86 to 8.67 mV | 7.70 to 12.95 mV |
+| turn-off threshold, low side, 30 samples, two rails | 0 to 20 mV | 4.74 to 9.71 mV | 2.53 to 7.91 mV | 7.55 to 12.02 mV |
+| cold start to 1.3 V, 0.9 V peak | within 1 s at ss | | 0.516 s | |
+| cold start to 1.3 V, 0.8 V peak (stretch) | within 1 s at ss | | 0.677 s | |
+| start at 1.1 V peak: output fall after READY | at most 10 mV | 0 mV | | 0 mV |
+| start at 1.1 V peak: reverse charge after READY, high / low | at most 1% | 0.017% / 0.000003% | | 0.015% / 0.00015% |
+| lowest PMOS gate above VOUT while held off | at least -0.1 V | | -0.011 V | 0.014 V |
+| highest NMOS gate while held off | at most 0.1 V | | 0.0006 V | 0.0006 V |
 | switch on-resistance at 0.4 mA, high / low | 50 to 80 Ohm at tt, 50 to 100 Ohm | 66 / 56 Ohm | 82 / 59 Ohm | 56 / 56 Ohm |
 
-The model's agreement with the transistors is not measured, because the Verilog-A model is not built yet. The table above is from revision 14378f8 and has not been brought up to date. In the CI run of revision 08472ff (COMP_1 with its input-range hold, 3 pF high-rail capacitor), hs_diode signed off (SIGNOFF PASS, 14,960 um2, COMP_1 threshold 2.10 to 13.09 mV over 180 values), the start rows at 1.1 V peak were met at tt and ff, and holdoff_p missed at ff (-0.301 V). The rows that are not met, and the parts not built, are listed in `signoff/pending`.
+The model's agreement with the transistors is not measured, because the Verilog-A model is not built yet. The 300-sample threshold runs, the start at ff with 0.9 V peak, the amplitude step and the crossings of the specification's ranges are recorded outside CI in doc/corners.md. The rows that are not met, and the parts not built, are listed in `signoff/pending`.
 
 ## Sign-off
 

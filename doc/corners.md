@@ -14,7 +14,7 @@ The runs in this document take the same circuit beyond those points, once each a
 |---|---|---|
 | r1-ff | 54ae89d | VOUT reaches 1.3 V after 0.376 s (limit 1 s). The longer start runs to its end at 1.5 s and meets start_fallback (0 mV), start_reverse_hs (0.111 %) and start_reverse_ls (0.00016 %). |
 | r3 | 54ae89d | All 2400 rail cases gave a value, 20 of them on a second attempt at 1.5 us. Every value lies inside 0 to 20 mV. At ss, 12 COMP_1 values (least 2.37 mV) and 5 COMP_2 values (least 2.45 mV) lie below the 3 mV aim. |
-| step | STEP_REVISION | STEP_RESULT |
+| step | 0446d60 | Not finished when this record was written: the first three attempts stopped in ngspice or fell back to a transient operating point, and the fourth was still running. The figures of revision 0e2940d below are the last complete run. |
 | crossings | 2404ea1 | Every judged row is met at all four crossings, and every bench gave its values. |
 
 The records were made from a clean clone of each revision, with no uncommitted change (the summaries list none). Revision 54ae89d holds the 40u x 40u READY capacitor. Revision 2404ea1 adds the redrawn schematics of bias, comp_p, pump and switch_ls, whose netlists are unchanged, and the ron deck that reads the switches after 2.7 ms. The first crossings run, on 54ae89d, read the switches at 1.2 to 1.5 ms, before READY had risen at ss_high (ron_hs 1065 Ohm), and stopped in ngspice at the READY edge at ff_low. It is kept in `build/runs/crossings.54ae89d.md` of that clone and is not used here.
@@ -134,6 +134,8 @@ Twenty rail cases stopped in ngspice at 2 us and gave their value on the second 
     make step
     signoff sim bench/records.toml amplitude_step --corner ss -j 1 --out build/runs/step
 
+The figures in this section are from revision 0e2940d, with hs_diode on the schematic. On revision 54ae89d, with the extracted core, the attempts at 10 and 7 us stopped in ngspice, the one at 5 us fell back to a transient operating point, and the fourth, started from the idle state with uic, ran to its end. The bench then refused to read its first cycle, because a run started with uic writes its first point at 10 ns (doc/failures.md). On revision 0446d60, which reads that first cycle, the attempts at 10 and 5 us stopped, the one at 7 us fell back, and the fourth had not finished when this record was written.
+
 Revision 0e2940d, exit status 0. The command bench `bench/amplitude_step.py` imports `bench/steady.py`. It settles the output, the pump capacitors and the idle state for the corner's 0.9 V peak with `doubler_balance`, `load_current` and `pump_precharge`, twice, as the steady bench does. It then takes the deck from `steady_deck` and changes three lines: the title, a second source `vstep` of 0.2 V at 10 Hz with a delay of 0.3 s in series with the harvester's EMF, and a stop time of 1.3 s. The step therefore falls on a rising zero crossing of the EMF after three cycles at 0.9 V, and ten cycles at 1.1 V follow. The charges are split at the VOUT and PGND pin ammeters with `measure.metrics.split_charge`, as in steady. Like steady, the bench retries with maximum steps of 10, 7 and 5 us. Its [[bench]] entry lists the four cells pump, bias, hs_diode and ls_diode and allows 90 minutes. At the time, `bench/steady.py` held an uncommitted change to the print step of its idle-load run. It is kept in `build/runs/step.diff`, which was saved by hand shortly after the start. `bench/steady.py` has not changed since.
 
 The first attempt, at 10 us, stopped at 0.518 s with `Timestep too small; time = 0.518172, timestep = 1.25e-17: trouble with node "xdut.ib1"`. The second, at 7 us, ran to the end in about 500 s of CPU.
@@ -224,4 +226,4 @@ At ff_low the clamp draws 152 nA at a mean rail of 2.36 V, and 49 nA already at 
 |---|---|---|
 | 12 COMP_1 and 5 COMP_2 values at ss lie below 3 mV (least 2.37 mV) | r3 | the aim is missed, the locked rows are met; listed as R3_aim in `signoff/pending` |
 | the threshold centres move 4.4 to 4.7 mV from ss to ff | r3 | listed as threshold_centre in `signoff/pending` |
-STEP_OPEN
+| the amplitude step on the extracted core needs four attempts and was not finished on revision 0446d60 | step | listed as R5_step_repeat in `signoff/pending`; the figures below are from revision 0e2940d, on the schematic |
