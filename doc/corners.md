@@ -14,7 +14,7 @@ The runs in this document take the same circuit beyond those points, once each a
 |---|---|---|
 | r1-ff | 54ae89d | VOUT reaches 1.3 V after 0.376 s (limit 1 s). The longer start runs to its end at 1.5 s and meets start_fallback (0 mV), start_reverse_hs (0.111 %) and start_reverse_ls (0.00016 %). |
 | r3 | 54ae89d | All 2400 rail cases gave a value, 20 of them on a second attempt at 1.5 us. Every value lies inside 0 to 20 mV. At ss, 12 COMP_1 values (least 2.37 mV) and 5 COMP_2 values (least 2.45 mV) lie below the 3 mV aim. |
-| step | 0446d60 | Not finished when this record was written: the first three attempts stopped in ngspice or fell back to a transient operating point, and the fourth was still running. The figures of revision 0e2940d below are the last complete run. |
+| step | 0446d60 | VAUX stays at least 0.494 V above VOUT, the worst reverse share is 3.7e-5 %, and VAUX reaches 2.995 V. The run passed on its fourth attempt, started from the idle state with uic at a 4 us maximum step. |
 | crossings | 2404ea1 | Every judged row is met at all four crossings, and every bench gave its values. |
 
 The records were made from a clean clone of each revision, with no uncommitted change (the summaries list none). Revision 54ae89d holds the 40u x 40u READY capacitor. Revision 2404ea1 adds the redrawn schematics of bias, comp_p, pump and switch_ls, whose netlists are unchanged, and the ron deck that reads the switches after 2.7 ms. The first crossings run, on 54ae89d, read the switches at 1.2 to 1.5 ms, before READY had risen at ss_high (ron_hs 1065 Ohm), and stopped in ngspice at the READY edge at ff_low. It is kept in `build/runs/crossings.54ae89d.md` of that clone and is not used here.
@@ -134,40 +134,40 @@ Twenty rail cases stopped in ngspice at 2 us and gave their value on the second 
     make step
     signoff sim bench/records.toml amplitude_step --corner ss -j 1 --out build/runs/step
 
-The figures in this section are from revision 0e2940d, with hs_diode on the schematic. On revision 54ae89d, with the extracted core, the attempts at 10 and 7 us stopped in ngspice, the one at 5 us fell back to a transient operating point, and the fourth, started from the idle state with uic, ran to its end. The bench then refused to read its first cycle, because a run started with uic writes its first point at 10 ns (doc/failures.md). On revision 0446d60, which reads that first cycle, the attempts at 10 and 5 us stopped, the one at 7 us fell back, and the fourth had not finished when this record was written.
+Revision 0446d60, exit status 0, with the extracted hs_diode. The attempts at 10 and 5 us stopped in ngspice and the one at 7 us fell back to a transient operating point, so the fourth, at 4 us, started from the idle state with uic and ran to its end in 1259 s of CPU. Cycle -2 therefore begins from the precharge with the switches still settling, and its reverse share is not a steady figure. The first repeat, on revision 54ae89d, also reached its fourth attempt, but the bench then refused to read the first cycle from zero (doc/failures.md). The run on revision 0e2940d, on the schematic, is described below for its method.
 
 Revision 0e2940d, exit status 0. The command bench `bench/amplitude_step.py` imports `bench/steady.py`. It settles the output, the pump capacitors and the idle state for the corner's 0.9 V peak with `doubler_balance`, `load_current` and `pump_precharge`, twice, as the steady bench does. It then takes the deck from `steady_deck` and changes three lines: the title, a second source `vstep` of 0.2 V at 10 Hz with a delay of 0.3 s in series with the harvester's EMF, and a stop time of 1.3 s. The step therefore falls on a rising zero crossing of the EMF after three cycles at 0.9 V, and ten cycles at 1.1 V follow. The charges are split at the VOUT and PGND pin ammeters with `measure.metrics.split_charge`, as in steady. Like steady, the bench retries with maximum steps of 10, 7 and 5 us. Its [[bench]] entry lists the four cells pump, bias, hs_diode and ls_diode and allows 90 minutes. At the time, `bench/steady.py` held an uncommitted change to the print step of its idle-load run. It is kept in `build/runs/step.diff`, which was saved by hand shortly after the start. `bench/steady.py` has not changed since.
 
-The first attempt, at 10 us, stopped at 0.518 s with `Timestep too small; time = 0.518172, timestep = 1.25e-17: trouble with node "xdut.ib1"`. The second, at 7 us, ran to the end in about 500 s of CPU.
+On revision 0e2940d the first attempt, at 10 us, stopped at 0.518 s and the second, at 7 us, ran to the end in about 500 s of CPU. The table is from revision 0446d60.
 
 Cycles are numbered from the step, so cycles -2 to 0 are the last at 0.9 V.
 
 | Cycle | Forward HS (uC) | Reverse HS (%) | Forward LS (uC) | Reverse LS (%) | Least VAUX - VOUT (V) | Highest VAUX (V) | VOUT at end (V) |
 |---|---|---|---|---|---|---|---|
-| -2 | 3.043 | 4.4e-5 | 5.179 | 1.4e-7 | 0.798 | 2.502 | 1.658 |
-| -1 | 4.008 | 3.3e-5 | 4.218 | 2.1e-7 | 0.802 | 2.505 | 1.656 |
-| 0 | 4.133 | 3.2e-5 | 4.155 | 2.0e-7 | 0.803 | 2.506 | 1.656 |
-| 1 | 12.868 | 1.3e-5 | 13.248 | 1.9e-7 | 0.496 | 2.563 | 2.014 |
-| 2 | 5.463 | 3.1e-5 | 5.439 | 6.6e-7 | 0.539 | 2.662 | 2.030 |
-| 3 | 5.113 | 3.3e-5 | 5.119 | 5.3e-7 | 0.621 | 2.728 | 2.031 |
-| 4 | 5.090 | 3.3e-5 | 5.095 | 4.6e-7 | 0.685 | 2.781 | 2.031 |
-| 5 | 5.090 | 3.3e-5 | 5.092 | 4.2e-7 | 0.738 | 2.827 | 2.032 |
-| 6 | 5.090 | 3.3e-5 | 5.092 | 3.9e-7 | 0.781 | 2.869 | 2.032 |
-| 7 | 5.091 | 3.4e-5 | 5.092 | 3.7e-7 | 0.818 | 2.906 | 2.032 |
-| 8 | 5.091 | 3.4e-5 | 5.092 | 3.5e-7 | 0.851 | 2.940 | 2.032 |
-| 9 | 5.092 | 3.4e-5 | 5.092 | 2.7e-7 | 0.881 | 2.970 | 2.032 |
-| 10 | 5.092 | 2.4e-5 | 5.092 | 2.5e-7 | 0.908 | 2.997 | 2.032 |
+| -2 | 0.000 | start | 5.102 | 6.1e-7 | 0.836 | 2.509 | 1.596 |
+| -1 | 6.631 | 2.0e-5 | 4.143 | 2.1e-7 | 0.805 | 2.502 | 1.651 |
+| 0 | 4.366 | 3.0e-5 | 4.144 | 2.0e-7 | 0.802 | 2.504 | 1.655 |
+| 1 | 12.895 | 1.3e-5 | 13.247 | 1.9e-7 | 0.494 | 2.561 | 2.014 |
+| 2 | 5.465 | 2.4e-5 | 5.440 | 6.8e-7 | 0.537 | 2.661 | 2.030 |
+| 3 | 5.113 | 2.6e-5 | 5.119 | 5.0e-7 | 0.619 | 2.726 | 2.031 |
+| 4 | 5.090 | 3.4e-5 | 5.095 | 4.6e-7 | 0.683 | 2.779 | 2.032 |
+| 5 | 5.090 | 3.4e-5 | 5.092 | 4.2e-7 | 0.736 | 2.826 | 2.032 |
+| 6 | 5.090 | 3.4e-5 | 5.092 | 4.0e-7 | 0.779 | 2.867 | 2.032 |
+| 7 | 5.091 | 3.4e-5 | 5.092 | 3.7e-7 | 0.816 | 2.905 | 2.032 |
+| 8 | 5.091 | 3.7e-5 | 5.092 | 3.5e-7 | 0.849 | 2.938 | 2.032 |
+| 9 | 5.092 | 3.6e-5 | 5.092 | 2.9e-7 | 0.879 | 2.968 | 2.032 |
+| 10 | 5.092 | 3.2e-5 | 5.092 | 3.2e-7 | 0.907 | 2.995 | 2.032 |
 
-The reverse charge per cycle is 1.2 to 1.7 pC on the high side and 7 to 36 fC on the low side. `build/runs/step.md` gives every charge to six digits.
+After the step the reverse charge per cycle is 1.3 to 1.9 pC on the high side and 15 to 37 fC on the low side. `build/runs/step.md` gives every charge to six digits.
 
 | Figure, ten cycles after the step | Value |
 |---|---|
-| worst reverse share, high side | 3.40e-5 % |
-| worst reverse share, low side | 6.59e-7 % |
-| least VAUX - VOUT | 0.496 V (cycle 1) |
-| highest VAUX | 2.997 V (cycle 10) |
+| worst reverse share, high side | 3.65e-5 % |
+| worst reverse share, low side | 6.77e-7 % |
+| least VAUX - VOUT | 0.494 V (cycle 1) |
+| highest VAUX | 2.995 V (cycle 10) |
 
-VOUT follows the step within its first cycle, from 1.656 to 2.014 V, while VAUX rises by only 0.06 V, so the headroom falls from 0.80 V to its least value of 0.50 V. That is still above the 0.3 V budget, and it grows in every cycle after. VAUX is still rising by about 27 mV a cycle at the end of the run, so the highest VAUX here is not the settled rail at 1.1 V peak, which the aux_max row covers.
+VOUT follows the step within its first cycle, from 1.655 to 2.014 V, while VAUX rises by only 0.06 V, so the headroom falls from 0.80 V to its least value of 0.49 V. That is still above the 0.3 V budget, and it grows in every cycle after. VAUX is still rising by about 27 mV a cycle at the end of the run, so the highest VAUX here is not the settled rail at 1.1 V peak, which the aux_max row covers.
 
 ## Crossings of the specification's ranges
 
@@ -226,4 +226,4 @@ At ff_low the clamp draws 152 nA at a mean rail of 2.36 V, and 49 nA already at 
 |---|---|---|
 | 12 COMP_1 and 5 COMP_2 values at ss lie below 3 mV (least 2.37 mV) | r3 | the aim is missed, the locked rows are met; listed as R3_aim in `signoff/pending` |
 | the threshold centres move 4.4 to 4.7 mV from ss to ff | r3 | listed as threshold_centre in `signoff/pending` |
-| the amplitude step on the extracted core needs four attempts and was not finished on revision 0446d60 | step | listed as R5_step_repeat in `signoff/pending`; the figures below are from revision 0e2940d, on the schematic |
+| VAUX has not settled ten cycles after the step | step | the highest VAUX after the step is a lower bound |
