@@ -22,6 +22,11 @@ rfast supply_fast vctl_fast 10k
 vref supply_ref 0 {vfinal}
 rref supply_ref vctl_ref 10k
 
+* kick into the reference's nbias, so that the reference runs with its own start-up leg cut and a start-up
+* fault shows as a low ratio, not as a missing reference; it ends long before the readings
+.param ikick = 100n
+ikick 0 xref.nbias pulse(0 {ikick} 1m 100u 100u 1m)
+
 * ammeters into each copy
 vsupply_slow vctl_slow ctl_slow 0
 vsupply_fast vctl_fast ctl_fast 0

@@ -21,7 +21,7 @@ CLEAR_CYCLES = 3
 FREE = {"emf", "coil_r", "vin"}
 
 
-def start_deck(header, netlist, vdd, start, step, cold, signals):
+def start_deck(header, netlist, vdd, load, start, step, cold, signals):
     return f"""* icerect cold start, one cycle at 10 Hz
 .include {header}
 .include {netlist}
@@ -35,7 +35,7 @@ lcoil coil_r vin 1m
 * board
 cupper vout vmid 47u
 clower vmid 0 47u
-rload vout 0 40k
+rload vout 0 {load:g}
 cres vaux 0 470n
 cp1 vin p1 220n
 cp2 p2 0 220n
@@ -70,11 +70,11 @@ def boundary_state(path):
     return [(name, value) for name, value in nodes if name not in FREE]
 
 
-def run_cycle(header, netlist, vdd, folder, cycle, boundary, signals):
+def run_cycle(header, netlist, vdd, load, folder, cycle, boundary, signals):
     """The first cycle starts from zero with uic; the others from the state at the end of the one before."""
     for attempt, step in enumerate(steady.MAXIMUM_STEPS, 1):
         start = "" if cycle == 0 else steady.node_card(".ic", boundary)
-        deck = start_deck(header, netlist, vdd, start, step, cycle == 0, signals)
+        deck = start_deck(header, netlist, vdd, load, start, step, cycle == 0, signals)
         try:
             text = steady.run_ngspice(deck, "cold", folder)
         except steady.SimulationError as error:
@@ -90,14 +90,14 @@ def run_cycle(header, netlist, vdd, folder, cycle, boundary, signals):
     raise steady.SimulationError(f"no attempt finished cycle {cycle + 1}")
 
 
-def run_start(header, netlist, vdd, folder, settle):
+def run_start(header, netlist, vdd, load, folder, settle):
     # the post-processing reads the high-side gate by its schematic name
     probe = f"v({steady.GATE_HS})"
     signals = [probe if name == "v(xdut.xhs.x2.gate)" else name for name in SIGNALS]
     pieces, boundary, cpu = [], None, 0.0
     ready_seen, clear = False, 0
     for cycle in range(MAXIMUM_CYCLES):
-        cpu += run_cycle(header, netlist, vdd, folder, cycle, boundary, signals)
+        cpu += run_cycle(header, netlist, vdd, load, folder, cycle, boundary, signals)
         columns = read_wrdata(folder / "cold.txt", signals)
         columns["v(xdut.xhs.x2.gate)"] = columns.pop(probe)
         columns["time"] = columns["time"] + cycle * PERIOD
@@ -119,6 +119,13 @@ def run_start(header, netlist, vdd, folder, settle):
     return columns, cycle + 1, cpu
 
 
+def load_setting(environment):
+    load = float(environment.get("SIGNOFF_LOAD", "") or steady.LOAD_OHMS)
+    if not 0 < load < float("inf"):
+        raise ValueError(f"SIGNOFF_LOAD {load:g} is not a resistance")
+    return load
+
+
 def main():
     try:
         header = os.environ["SIGNOFF_HEADER"]
@@ -126,16 +133,16 @@ def main():
         vdd = float(os.environ["SIGNOFF_VDD"])
         folder = Path(os.environ.get("SIGNOFF_DIR", "."))
         settle = float(os.environ.get("SIGNOFF_SETTLE", "0") or 0) > 0.5
+        load = load_setting(os.environ)
     except (KeyError, ValueError) as error:
         print(f"cold_start: missing or bad setting {error}", file=sys.stderr)
         return 2
 
     try:
         steady.use_gate_names(netlist)
-        columns, cycles, cpu = run_start(header, netlist, vdd, folder, settle)
+        columns, cycles, cpu = run_start(header, netlist, vdd, load, folder, settle)
         figures = start_figures(columns)
-        if settle:
-            settle_figures(columns, figures)
+        switch_cycles = settle_figures(columns, figures) if settle else []
         table = cycle_table(columns)
     except (steady.SimulationError, WaveformError) as error:
         print(f"cold_start: {error}", file=sys.stderr)
@@ -143,6 +150,11 @@ def main():
 
     for cycle, vout, vaux in table:
         print(f"cycle {cycle:2d}: vout {vout:.4f} V, vaux {vaux:.4f} V")
+    for row in switch_cycles:
+        state = f"closed, reverse share {row['share_pct']:.4g} %" if row["closed"] else "open"
+        print(f"cycle {row['cycle']:2d} {row['side']}: forward {1e12 * row['forward']:.4g} pC, "
+              f"reverse {1e12 * row['reverse']:.4g} pC, {state}")
+    figures["load_ohm"] = load
     figures["cycles"] = cycles
     figures["cpu_s"] = cpu
     for name, value in figures.items():

@@ -17,6 +17,9 @@ HEADROOM_VOLTS = 0.3
 SIGNALS = ["v(vin)", "v(vout)", "v(vaux)", "i(vout_pin)", "i(vpgnd_pin)", "v(xdut.ready)",
            "v(xdut.xhs.x2.gate)", "v(xdut.xls.x2.gate)"]
 
+# each switch: its pin current, its gate, and the side of half the rail on which the gate closes it
+SWITCHES = (("hs", "i(vout_pin)", "v(xdut.xhs.x2.gate)", -1), ("ls", "i(vpgnd_pin)", "v(xdut.xls.x2.gate)", +1))
+
 
 def start_figures(columns):
     time, vout, vaux = columns["time"], columns["v(vout)"], columns["v(vaux)"]
@@ -70,31 +73,61 @@ def headroom_time(time, headroom, ready):
     return metrics.first_crossing(time[last:], headroom[last:], HEADROOM_VOLTS, +1)
 
 
+def conducts(cut, gate, closes):
+    """Whether the switch closed in the cycle: its gate passed half the rail on the closing side."""
+    return bool(numpy.any(closes * (cut[gate] - 0.5 * cut["v(vaux)"]) > 0))
+
+
 def settle_figures(columns, figures):
-    """Behaviour after READY: the output must not fall back, and neither switch may conduct in reverse."""
+    """Behaviour after READY: the output must not fall back, and neither switch may conduct in reverse.
+
+    The reverse share is read in the cycles in which the switch closes. A cycle in which it stays open carries
+    next to no forward charge, so its reverse charge is set against the mean forward charge of the closed
+    cycles instead. Where a switch closes in no cycle after READY, neither of its reverse figures is printed,
+    so a row on either finds no value and fails. Returns the cycles, one row a switch, for the log."""
     if "t_ready_s" not in figures:
         raise WaveformError("READY never rose, so the phase after it cannot be measured")
+    missing = [name for name in ("v(vout)", "v(vaux)", *(signal for switch in SWITCHES for signal in switch[1:3]))
+               if name not in columns]
+    if missing:
+        raise WaveformError(f"the start holds no {', '.join(missing)}")
     time = columns["time"]
     first = int(figures["t_ready_s"] / PERIOD) + 1
     last = int(time[-1] / PERIOD + 1e-9)
     if last - first < 2:
         raise WaveformError("the run ends too soon after READY")
+
     fallback, previous_peak = 0.0, None
-    worst = {"hs": 0.0, "ls": 0.0}
+    rows = []
     for cycle in range(first, last):
         cut = window(columns, cycle * PERIOD, (cycle + 1) * PERIOD)
         end = cut["v(vout)"][-1]
         if previous_peak is not None:
             fallback = max(fallback, previous_peak - end)
         previous_peak = end if previous_peak is None else max(previous_peak, end)
-        for side, name in (("hs", "i(vout_pin)"), ("ls", "i(vpgnd_pin)")):
-            forward, reverse = metrics.split_charge(cut["time"], cut[name])
-            if forward > 0:
-                worst[side] = max(worst[side], 100 * reverse / forward)
+        for side, current, gate, closes in SWITCHES:
+            forward, reverse = metrics.split_charge(cut["time"], cut[current])
+            rows.append({"cycle": cycle + 1, "side": side, "closed": conducts(cut, gate, closes),
+                         "forward": forward, "reverse": reverse})
+
     figures["vout_fallback_mv"] = 1e3 * fallback
     figures["t_headroom_s"] = headroom_time(time, columns["v(vaux)"] - columns["v(vout)"], figures["t_ready_s"])
     figures["t_end_s"] = float(time[-1])
-    figures["reverse_after_ready_hs_pct"] = worst["hs"]
-    figures["reverse_after_ready_ls_pct"] = worst["ls"]
+    for side, *_ in SWITCHES:
+        closed = [row for row in rows if row["side"] == side and row["closed"]]
+        open_cycles = [row for row in rows if row["side"] == side and not row["closed"]]
+        for row in closed:
+            if row["forward"] <= 0:
+                raise WaveformError(f"the {side} switch closed in cycle {row['cycle']} but carried no forward charge")
+            row["share_pct"] = 100 * row["reverse"] / row["forward"]
+        reverse_open = sum(row["reverse"] for row in open_cycles)
+        figures[f"closed_cycles_{side}"] = len(closed)
+        figures[f"idle_cycles_{side}"] = len(open_cycles)
+        figures[f"reverse_idle_{side}_pc"] = 1e12 * reverse_open
+        if closed:
+            figures[f"reverse_after_ready_{side}_pct"] = max(row["share_pct"] for row in closed)
+            mean_forward = sum(row["forward"] for row in closed) / len(closed)
+            figures[f"reverse_idle_{side}_pct"] = 100 * reverse_open / mean_forward
     figures["vaux_end_v"] = float(columns["v(vaux)"][-1])
     figures["vout_end_v"] = float(columns["v(vout)"][-1])
+    return rows

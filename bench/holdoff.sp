@@ -49,6 +49,7 @@ set num_threads=1
 let margin = 10
 let highest = -10
 let runs = 0
+let late = 0
 foreach situation 0 1
   alterparam open_bias = $situation
   foreach output 0 0.3 0.6 0.9 1.2
@@ -74,15 +75,43 @@ foreach situation 0 1
           end
           let runs = runs + 1
         end
+
+        * READY must rise inside the window read above, or the race with the comparators goes untested
+        if $situation eq 0
+          let ready_over = v(ready) - 0.5 * v(vctl)
+          meas tran ready_start find ready_over at=20u
+          meas tran ready_peak max ready_over from=20u to=2m
+          let ready_rose = 0
+          if ready_start lt 0
+            if ready_peak gt 0
+              let ready_rose = 1
+            end
+          end
+          echo "vout $output V, rail $supply V"
+          echo "ready_rose = $&ready_rose"
+          if ready_rose eq 1
+            meas tran t_ready_s when ready_over=0 rise=1 td=20u
+          else
+            if $supply ge 1.0
+              let late = late + 1
+            end
+          end
+        end
       end
     end
   end
 end
-if runs eq 88
-  echo "pgate_margin_v = $&margin"
-  echo "ngate_max_v = $&highest"
+
+* at 0.6 V READY may stay low at ss, and the gates are then held by the comparators alone
+if late gt 0
+  echo "no gate figures: READY did not rise between 20 us and 2 ms in $&late runs at rails of 1.0 V and above"
 else
-  echo "only $&runs of 88 gate readings were taken"
+  if runs eq 88
+    echo "pgate_margin_v = $&margin"
+    echo "ngate_max_v = $&highest"
+  else
+    echo "only $&runs of 88 gate readings were taken"
+  end
 end
 .endc
 

@@ -1,6 +1,7 @@
 import numpy
 import pytest
 
+import cold_start
 import steady
 from cold_start_post import settle_figures, start_figures
 from measure.waveform import WaveformError
@@ -131,3 +132,123 @@ def test_settle_headroom_short_at_end_fails():
     figures = start_figures(columns)
     with pytest.raises(WaveformError):
         settle_figures(columns, figures)
+
+
+# settle cycles: 0.1 s each, READY at 0.15 s, so cycles 3 to 10 are read
+FORWARD_AMPS = 1e-3
+FORWARD_COULOMB = FORWARD_AMPS * 0.1 / numpy.pi
+
+
+def closed(share_pct, amps=FORWARD_AMPS):
+    return ("closed", share_pct / 100 * amps, amps)
+
+
+def held_open(leak_amps):
+    return ("open", leak_amps)
+
+
+def gate_short(dip):
+    """Current as in a closed cycle, but the gate moves only this share of the rail towards closing."""
+    return ("short", 0.2 / 100 * FORWARD_AMPS, FORWARD_AMPS, dip)
+
+
+def settle_columns(hs, ls, before=held_open(50e-6)):
+    time = numpy.linspace(0, 1.0, 100001)
+    index = numpy.minimum((time / 0.1 + 1e-9).astype(int), 9)
+    wave = numpy.sin(2 * numpy.pi * 10 * time)
+    vaux = numpy.full_like(time, 2.0)
+    columns = {"time": time, "v(vin)": numpy.zeros_like(time), "v(vout)": numpy.full_like(time, 1.0), "v(vaux)": vaux,
+               "v(xdut.ready)": numpy.where(time > 0.15, vaux, 0.0)}
+    for side, current, gate, closes in (("hs", "i(vout_pin)", "v(xdut.xhs.x2.gate)", -1),
+                                        ("ls", "i(vpgnd_pin)", "v(xdut.xls.x2.gate)", +1)):
+        plan = [before, before, *(hs if side == "hs" else ls)]
+        amps, volts = numpy.zeros_like(time), numpy.zeros_like(time)
+        for cycle, step in enumerate(plan):
+            inside = index == cycle
+            rest = 0.0 if closes > 0 else 2.0
+            if step[0] == "open":
+                amps[inside] = -step[1]
+                volts[inside] = rest
+                continue
+            amps[inside] = numpy.where(wave > 0, step[2] * wave, step[1] * wave)[inside]
+            swing = 2.0 if step[0] == "closed" else step[3] * 2.0
+            volts[inside] = numpy.where(wave > 0.1, rest + closes * swing, rest)[inside]
+        columns[current], columns[gate] = amps, volts
+    return columns
+
+
+def settled(columns):
+    figures = {"t_ready_s": 0.15}
+    rows = settle_figures(columns, figures)
+    return figures, rows
+
+
+def test_settle_idle_cycles_known_answer():
+    # one closed cycle carries twice the forward charge, so the mean of the six is 7/6 of one
+    hs = [closed(0.5), held_open(2e-6), closed(0.8), closed(0.5, 2e-3), held_open(1e-6), closed(0.5), closed(0.5),
+          closed(0.5)]
+    figures, rows = settled(settle_columns(hs, [closed(0.3)] * 8))
+    assert figures["closed_cycles_hs"] == 6
+    assert figures["idle_cycles_hs"] == 2
+    assert figures["reverse_idle_hs_pc"] == pytest.approx(1e12 * 3e-6 * 0.1, rel=1e-3)
+    assert figures["reverse_idle_hs_pct"] == pytest.approx(100 * 3e-7 / (7 / 6 * FORWARD_COULOMB), rel=1e-3)
+    assert figures["reverse_after_ready_hs_pct"] == pytest.approx(0.8, rel=1e-3)
+    assert figures["idle_cycles_ls"] == 0
+    assert figures["reverse_idle_ls_pc"] == 0.0
+    assert figures["reverse_idle_ls_pct"] == 0.0
+    assert figures["reverse_after_ready_ls_pct"] == pytest.approx(0.3, rel=1e-3)
+    assert [row["cycle"] for row in rows if row["side"] == "hs" and not row["closed"]] == [4, 7]
+
+
+@pytest.mark.parametrize("order", [(0.9, 0.2), (0.2, 0.9)])
+def test_settle_worst_share_either_order(order):
+    hs = [closed(order[0]), *[closed(0.4)] * 6, closed(order[1])]
+    ls = [closed(order[1]), *[closed(0.1)] * 6, closed(order[0])]
+    figures, _ = settled(settle_columns(hs, ls))
+    assert figures["reverse_after_ready_hs_pct"] == pytest.approx(0.9, rel=1e-3)
+    assert figures["reverse_after_ready_ls_pct"] == pytest.approx(0.9, rel=1e-3)
+
+
+@pytest.mark.parametrize("dip, idle", [(0.4, 1), (0.6, 0)])
+def test_settle_gate_at_half_rail(dip, idle):
+    plan = [*[closed(0.2)] * 7, gate_short(dip)]
+    figures, _ = settled(settle_columns(plan, plan))
+    assert figures["idle_cycles_hs"] == idle
+    assert figures["idle_cycles_ls"] == idle
+    assert figures["reverse_idle_hs_pct"] == pytest.approx(0.2 * idle, rel=1e-3)
+
+
+def test_settle_no_closed_cycle_gives_no_share():
+    figures, _ = settled(settle_columns([held_open(1e-6)] * 8, [closed(0.2)] * 8))
+    assert figures["idle_cycles_hs"] == 8
+    assert figures["reverse_idle_hs_pc"] == pytest.approx(1e12 * 8 * 1e-7, rel=1e-3)
+    assert "reverse_after_ready_hs_pct" not in figures
+    assert "reverse_idle_hs_pct" not in figures
+    assert figures["reverse_after_ready_ls_pct"] == pytest.approx(0.2, rel=1e-3)
+
+
+def test_settle_missing_gate_fails():
+    columns = settle_columns([closed(0.2)] * 8, [closed(0.2)] * 8)
+    del columns["v(xdut.xls.x2.gate)"]
+    with pytest.raises(WaveformError):
+        settled(columns)
+
+
+def test_settle_closed_without_forward_charge_fails():
+    columns = settle_columns([closed(0.2)] * 8, [closed(0.2)] * 8)
+    third = (columns["time"] >= 0.3) & (columns["time"] < 0.4)
+    columns["i(vout_pin)"][third] = -1e-6
+    with pytest.raises(WaveformError):
+        settled(columns)
+
+
+def test_load_setting():
+    assert cold_start.load_setting({}) == pytest.approx(40e3)
+    assert cold_start.load_setting({"SIGNOFF_LOAD": "20000"}) == pytest.approx(20e3)
+    assert "rload vout 0 20000\n" in cold_start.start_deck("h", "n", 0.9, 20e3, "", 1e-5, True, ["v(vout)"])
+
+
+@pytest.mark.parametrize("text", ["0", "-20000", "20k", "nan", "inf"])
+def test_load_setting_rejects_bad_values(text):
+    with pytest.raises(ValueError):
+        cold_start.load_setting({"SIGNOFF_LOAD": text})
