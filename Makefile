@@ -3,7 +3,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 SCHEMATICS := $(wildcard xschem/*.sch)
 NETLISTS := $(patsubst xschem/%.sch,build/xschem/%.spice,$(SCHEMATICS))
 
-.PHONY: all setup netlists layout steady test clean records r1-ff r3 step crossings
+.PHONY: all setup netlists layout steady test clean records r1-ff r3 step crossings clamp start-heavy
 
 all: netlists layout
 
@@ -61,9 +61,10 @@ build/layout/hs_diode.gds: layout/hs_diode.tcl
 	@test -s $@
 
 # runs recorded outside CI
-records: r1-ff r3 step crossings
+records: r1-ff r3 step crossings clamp start-heavy
 
 RUNS := build/runs
+comma := ,
 
 # one signoff run with its diff, command, revision and exit status
 define record
@@ -90,6 +91,11 @@ r1-ff:
 	$(call record,signoff sim signoff/icerect.toml cold_start --corner ff --at vdd=0.9 -j 2,$(RUNS)/r1-ff)
 	python3 bench/records_summary.py cold-start $(RUNS)/r1-ff > $(RUNS)/r1-ff.md
 
+# a start at the slow corner into half the board load, where the high side pauses for a whole cycle after READY
+start-heavy:
+	$(call record,signoff sim signoff/icerect.toml cold_start --corner ss --at vdd=0.9 --at settle=1 --at load=20000 -j 1,$(RUNS)/start-heavy)
+	python3 bench/records_summary.py cold-start $(RUNS)/start-heavy > $(RUNS)/start-heavy.md
+
 step:
 	$(call record,signoff sim bench/records.toml amplitude_step --corner ss -j 1,$(RUNS)/step)
 	python3 bench/records_summary.py step --configuration bench/records.toml $(RUNS)/step > $(RUNS)/step.md
@@ -102,3 +108,13 @@ crossings:
 	$(call record,signoff sim bench/records.toml $(SHORT_BENCHES) --corner ss_bcs --samples 0 -j 2,$(RUNS)/crossings/ss_bcs)
 	$(call record,signoff sim bench/records.toml $(SHORT_BENCHES) --corner ff_wcs --samples 0 -j 2,$(RUNS)/crossings/ff_wcs)
 	python3 bench/records_summary.py crossings --configuration bench/records.toml $(addprefix $(RUNS)/crossings/,ss_high ff_low ss_bcs ff_wcs) > $(RUNS)/crossings.md
+
+# the rail at the top of the band for each process at both ends of the temperature range, with 40 kOhm and with
+# the output open, then the clamp's current at each corner's own operating point; every --at names each setting
+# that a row of the bench moves, so each run makes exactly the points asked for
+clamp:
+	$(call record,signoff sim signoff/icerect.toml steady --corner tt$(comma)ss$(comma)ff --at vdd=1.1 --at temp=0$(comma)70 --at freq=50 --at open=0$(comma)1 -j $(RECORD_JOBS),$(RUNS)/clamp/rail)
+	$(call record,signoff sim signoff/icerect.toml steady --corner tt --at vdd=1.0 --at temp=27 --at open=0 -j 1,$(RUNS)/clamp/normal-tt)
+	$(call record,signoff sim signoff/icerect.toml steady --corner ss --at vdd=0.9 --at temp=0 --at open=0 -j 1,$(RUNS)/clamp/normal-ss)
+	$(call record,signoff sim signoff/icerect.toml steady --corner ff --at vdd=1.1 --at temp=70 --at open=0 -j 1,$(RUNS)/clamp/normal-ff)
+	python3 bench/records_summary.py clamp $(RUNS)/clamp/rail $(addprefix $(RUNS)/clamp/normal-,tt ss ff) > $(RUNS)/clamp.md

@@ -293,7 +293,72 @@ def crossings(folders, configuration):
     return lines, logs
 
 
-KINDS = {"thresholds": thresholds, "cold-start": cold_start, "step": step, "crossings": crossings}
+# the rail must stay at or below this at every point of the clamp's crossings
+RAIL_LIMIT_V = 3.3
+
+
+def point_setting(point):
+    """Process, temperature and peak of one point, from the header that signoff wrote for it."""
+    try:
+        header = (point / "header.spice").read_text(errors="replace")
+    except OSError:
+        return None
+    process = re.search(r"cornerMOShv\.lib mos_(\w+)", header)
+    temperature = re.search(r"(?m)^\.temp (\S+)", header)
+    peak = re.search(r"(?m)^\.param vdd=(\S+)", header)
+    opened = re.search(r"(?m)^\.param open=(\S+)", header)
+    if not (process and temperature and peak):
+        return None
+    return {"process": process[1], "temp": float(temperature[1]), "peak": float(peak[1]),
+            "open": bool(opened) and float(opened[1]) > 0.5}
+
+
+def number(figures, name):
+    try:
+        return float(figures[name])
+    except (KeyError, ValueError):
+        return math.nan
+
+
+def cell(value, digits):
+    return "" if not math.isfinite(value) else f"{value:.{digits}f}"
+
+
+def clamp(folders, configuration):
+    """Highest rail and clamp current of every steady point, with each rail above the limit named."""
+    logs = [run_log(folder) for folder in folders]
+    lines = ["| Point | Process | Temp (C) | Peak (V) | Output | Highest VAUX (V) | Highest VAUX, 50 Hz (V) | VAUX - VOUT (V) "
+             "| Clamp (nA) | Clamp, 50 Hz (nA) | Result |",
+             "|---|---|---|---|---|---|---|---|---|---|---|"]
+    over = []
+    for folder in folders:
+        for point in point_folders(folder, "steady"):
+            setting = point_setting(point)
+            figures = printed_figures(point / "command.log")
+            stop = re.search(r"(?m)^steady: (.*)$", (point / "command.log").read_text(errors="replace")) \
+                if (point / "command.log").exists() else None
+            highest = number(figures, "vaux_max_v")
+            if setting is None:
+                lines.append(f"| {point.name} | | | | | | | | | | no header |")
+                continue
+            if stop or not math.isfinite(highest):
+                result = f"failed: {stop.group(1)}" if stop else "no rail figure"
+            else:
+                result = "above 3.3 V" if highest > RAIL_LIMIT_V else "met"
+            if math.isfinite(highest) and highest > RAIL_LIMIT_V:
+                over.append(f"{point.name}: {highest:.4f} V")
+            lines.append(f"| {point.name} | {setting['process']} | {setting['temp']:g} | {setting['peak']:g} "
+                         f"| {'open' if setting['open'] else '40 kOhm'} | {cell(highest, 4)} "
+                         f"| {cell(number(figures, 'vaux_max_50hz_v'), 4)} | {cell(number(figures, 'vaux_headroom_v'), 3)} "
+                         f"| {cell(number(figures, 'clamp_na'), 1)} | {cell(number(figures, 'clamp_50hz_na'), 1)} | {result} |")
+    notes = [f"- rail above 3.3 V at {entry}" for entry in over]
+    # signoff sim exits 1 here for the rows that an open output leaves unmeasured (pce, reverse), so the run counts
+    # as done when every point gave its rail figure
+    done = len(lines) > 2 and all(line.endswith(("| met |", "| above 3.3 V |")) for line in lines[2:])
+    return heading(logs) + lines + [""] + notes, logs, done
+
+
+KINDS = {"thresholds": thresholds, "cold-start": cold_start, "step": step, "crossings": crossings, "clamp": clamp}
 
 
 def main():
@@ -302,9 +367,11 @@ def main():
     parser.add_argument("--configuration", default="signoff/icerect.toml")
     parser.add_argument("folders", nargs="+")
     options = parser.parse_args()
-    lines, logs = KINDS[options.kind](options.folders, options.configuration)
+    result = KINDS[options.kind](options.folders, options.configuration)
+    lines, logs = result[:2]
     print("\n".join(lines))
-    return 0 if all(log["status"] == 0 for log in logs) else 1
+    done = result[2] if len(result) > 2 else all(log["status"] == 0 for log in logs)
+    return 0 if done else 1
 
 
 if __name__ == "__main__":

@@ -49,6 +49,10 @@ SAVED = BOARD + [f"v({GATE_HS})", f"v({GATE_LS})"]
 FREE = {"emf", "coil_r", "coil"}
 
 
+# figures of the 50 Hz run, as printed
+FAST_FIGURES = {"vaux_max_v": "vaux_max_50hz_v", "vaux_drift_mv": "vaux_drift_50hz_mv", "reverse_hs_pct": "reverse_hs_50hz_pct",
+                "reverse_ls_pct": "reverse_ls_50hz_pct", "clamp_na": "clamp_50hz_na", "cpu_s": "cpu_50hz_s"}
+
 CPU_SECONDS = {}
 
 
@@ -56,15 +60,18 @@ class SimulationError(RuntimeError):
     pass
 
 
-def doubler_balance(peak, frequency):
-    """Output voltage at which each half of the doubler replaces exactly the charge that the load draws."""
+def doubler_balance(peak, frequency, output_load=LOAD_OHMS):
+    """Output voltage at which each half of the doubler replaces exactly the charge that the load draws.
+
+    With the output open (output_load None) the balance is the peak of each half, less the threshold."""
     phase = numpy.linspace(0, 2 * numpy.pi, 20001)
     resistance = SOURCE_OHMS + SWITCH_OHMS
 
     def surplus(output):
         drive = numpy.clip(peak * numpy.sin(phase) - output / 2 - THRESHOLD_VOLTS, 0, None) / resistance
         delivered = numpy.trapezoid(drive, phase) / (2 * numpy.pi * frequency)
-        return delivered - output / LOAD_OHMS / frequency
+        drawn = 0.0 if output_load is None else output / output_load / frequency
+        return delivered - drawn
 
     low, high = 0.0, 2 * peak
     for _ in range(60):
@@ -220,9 +227,10 @@ def precharge_card(output, pump, state, cold):
 + v(p1)={middle + pump['p1']:.5f} v(p2)={pump['p2']:.5f} v(p3)={middle + pump['p3']:.5f}"""
 
 
-def steady_deck(header, netlist, vdd, frequency, start, step, cold, cycles=1):
+def steady_deck(header, netlist, vdd, frequency, start, step, cold, cycles=1, output_load=LOAD_OHMS):
     period = 1 / frequency
     saved = " ".join(SAVED)
+    board_load = "* output open" if output_load is None else f"rload vout 0 {output_load:g}"
     return f"""* icerect steady state, {cycles} cycles at {frequency:g} Hz
 .include {header}
 .include {netlist}
@@ -240,7 +248,7 @@ vcoil_pin coil vin 0
 * board
 cupper vout vmid {OUTPUT_FARAD}
 clower vmid 0 {OUTPUT_FARAD}
-rload vout 0 {LOAD_OHMS}
+{board_load}
 cres vaux 0 {RESERVOIR_FARAD}
 cp1 vin p1 {PUMP_FARAD}
 cp2 p2 0 {PUMP_FARAD}
@@ -270,7 +278,7 @@ wrdata state.txt all
 """
 
 
-def measure_run(columns, frequency):
+def measure_run(columns, frequency, output_load=LOAD_OHMS):
     period = 1 / frequency
     stop = CYCLES * period
     start = stop - MEASURED * period
@@ -279,7 +287,7 @@ def measure_run(columns, frequency):
 
     coil = (cut["v(vin)"] - cut["v(vmid)"]) * cut["i(vcoil_pin)"]
     input_energy = metrics.integral(time, coil)
-    load_energy = metrics.integral(time, cut["v(vout)"] ** 2 / LOAD_OHMS)
+    load_energy = 0.0 if output_load is None else metrics.integral(time, cut["v(vout)"] ** 2 / output_load)
     stored = 0.0
     for farad, volts in (
         (OUTPUT_FARAD, cut["v(vout)"] - cut["v(vmid)"]),
@@ -292,17 +300,20 @@ def measure_run(columns, frequency):
         stored += metrics.capacitor_energy_change(farad, volts[0], volts[-1])
 
     rail = cut["v(vaux)"]
-    figures = {
-        "pce_pct": metrics.efficiency_pct(input_energy, load_energy, stored),
+    figures = {}
+    # with the output open the switches carry only the pump's charge, so efficiency and reverse share mean nothing
+    if output_load is not None:
+        figures["pce_pct"] = metrics.efficiency_pct(input_energy, load_energy, stored)
+        figures["reverse_hs_pct"] = metrics.reverse_share_pct(time, cut["i(vout_pin)"], period)
+        figures["reverse_ls_pct"] = metrics.reverse_share_pct(time, cut["i(vpgnd_pin)"], period)
+    figures.update({
         "vout_mean_v": metrics.mean(time, cut["v(vout)"]),
-        "reverse_hs_pct": metrics.reverse_share_pct(time, cut["i(vout_pin)"], period),
-        "reverse_ls_pct": metrics.reverse_share_pct(time, cut["i(vpgnd_pin)"], period),
         "iq_na": 1e9 * metrics.mean(time, cut["i(vctl_pin)"]),
         "vaux_mean_v": metrics.mean(time, rail),
         "vaux_max_v": float(numpy.max(rail)),
         "vaux_drift_mv": 1e3 * abs(value_at(time, rail, stop) - value_at(time, rail, start)),
         "stored_uj": 1e6 * stored,
-    }
+    })
     figures["vaux_headroom_v"] = figures["vaux_mean_v"] - figures["vout_mean_v"]
     high = figures["vaux_mean_v"]
     figures["transitions_hs"] = metrics.transitions_per_cycle(time, cut[f"v({GATE_HS})"], 0.2 * high, 0.8 * high, period)
@@ -310,8 +321,8 @@ def measure_run(columns, frequency):
     return figures
 
 
-def run_steady(header, netlist, vdd, frequency, folder, tag):
-    output = doubler_balance(vdd, frequency)
+def run_steady(header, netlist, vdd, frequency, folder, tag, output_load=LOAD_OHMS):
+    output = doubler_balance(vdd, frequency, output_load)
     rail = min(2 * output - 1.0, 3.2)
     # the load and the rail depend on each other through the clamp, so the pair is settled twice
     for _ in range(2):
@@ -326,13 +337,14 @@ def run_steady(header, netlist, vdd, frequency, folder, tag):
     boundary = None
     cpu = 0.0
     for cycle in range(CYCLES):
-        cpu += run_cycle(header, netlist, vdd, frequency, folder, tag, cycle, output, pump, state, boundary)
+        cpu += run_cycle(header, netlist, vdd, frequency, folder, tag, cycle, output, pump, state, boundary, output_load)
         columns = read_wrdata(folder / "steady.txt", SAVED)
         columns["time"] = columns["time"] + cycle * period
         pieces.append(columns if cycle == 0 else {name: values[1:] for name, values in columns.items()})
         boundary = cycle_state(folder / "state.txt")
     columns = {name: numpy.concatenate([piece[name] for piece in pieces]) for name in pieces[0]}
-    figures = measure_run(columns, frequency)
+    figures = measure_run(columns, frequency, output_load)
+    figures["clamp_na"] = clamp_current(header, netlist, columns, frequency, folder, tag)
     figures["precharge_vout_v"] = output
     figures["precharge_vaux_v"] = pump["vaux"]
     figures["load_na"] = 1e9 * load
@@ -340,7 +352,44 @@ def run_steady(header, netlist, vdd, frequency, folder, tag):
     return figures
 
 
-def run_cycle(header, netlist, vdd, frequency, folder, tag, cycle, output, pump, state, boundary):
+def clamp_current(header, netlist, columns, frequency, folder, tag):
+    """Mean current of the rail clamp over the measured cycles, from a copy of the pump driven by the measured rail.
+
+    The copy's pump nodes rest at zero and its P3 follows the rail, so its last diode carries nothing and its rail
+    source feeds the clamp alone."""
+    period = 1 / frequency
+    stop = CYCLES * period
+    cut = window(columns, stop - MEASURED * period, stop)
+    time = numpy.linspace(cut["time"][0], cut["time"][-1], 2001)
+    rail = numpy.interp(time, cut["time"], cut["v(vaux)"])
+    # the clamp's reference starts from zero at the first level, then follows the measured rail
+    settle = 0.05
+    points = [(0.0, 0.0), (0.005, rail[0])] + [(settle + t - time[0], v) for t, v in zip(time, rail)]
+    source = " ".join(f"{t:.9g} {v:.6f}" for t, v in points)
+    end = settle + time[-1] - time[0]
+    deck = f"""* rail clamp under the measured rail
+.include {header}
+.include {netlist}
+vrail rail 0 pwl({source})
+vtop top 0 pwl({source})
+xcopy 0 0 0 top rail 0 pump
+.control
+set num_threads=1
+tran {period / 2000:.6g} {end:.9g} 0 {period / 400:.6g} uic
+meas tran clamp_mean avg i(vrail) from={settle:.9g} to={end:.9g}
+let clamp_na = -1e9 * clamp_mean
+print clamp_na
+.endc
+.end
+"""
+    text = run_ngspice(deck, f"clamp_{tag}", folder)
+    found = re.findall(r"^clamp_na\s*=\s*(\S+)", text, re.M)
+    if len(found) != 1:
+        raise SimulationError(f"the clamp run of {tag} printed no clamp current")
+    return float(found[0])
+
+
+def run_cycle(header, netlist, vdd, frequency, folder, tag, cycle, output, pump, state, boundary, output_load=LOAD_OHMS):
     """One cycle, tried at each maximum step in turn until ngspice finishes it; returns the CPU seconds spent."""
     # ngspice's transient fallback for a failed operating point drops the .ic values, so a first cycle that
     # takes it starts again from the idle state with uic
@@ -349,7 +398,7 @@ def run_cycle(header, netlist, vdd, frequency, folder, tag, cycle, output, pump,
     cpu = 0.0
     for attempt, step in enumerate(MAXIMUM_STEPS, 1):
         start = precharge_card(output, pump, state, cold) if cycle == 0 else node_card(".ic", boundary)
-        deck = steady_deck(header, netlist, vdd, frequency, start, step, cold)
+        deck = steady_deck(header, netlist, vdd, frequency, start, step, cold, output_load=output_load)
         try:
             text = run_ngspice(deck, name, folder)
         except SimulationError as error:
@@ -405,19 +454,31 @@ def main():
         netlist = os.environ["SIGNOFF_NETLIST"]
         vdd = float(os.environ["SIGNOFF_VDD"])
         folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+        open_output = float(os.environ.get("SIGNOFF_OPEN", "0") or 0) > 0.5
+        # a frequency setting runs that frequency alone
+        frequency = float(os.environ.get("SIGNOFF_FREQ", "0") or 0)
+        if frequency < 0:
+            raise ValueError(f"frequency {frequency:g}")
     except (KeyError, ValueError) as error:
         print(f"steady: missing or bad setting {error}", file=sys.stderr)
         return 2
 
     try:
         use_gate_names(netlist)
-        figures = run_steady(header, netlist, vdd, 10.0, folder, "10hz")
-        # the clamp must also hold at the top of the harvester band, where the pump droops least
-        if vdd >= 1.1 - 1e-9:
-            fast = run_steady(header, netlist, vdd, 50.0, folder, "50hz")
-            print(f"vaux_max_50hz_v = {fast['vaux_max_v']:.6g}")
-            print(f"vaux_drift_50hz_mv = {fast['vaux_drift_mv']:.6g}")
-            figures["vaux_max_v"] = max(figures["vaux_max_v"], fast["vaux_max_v"])
+        if open_output or frequency:
+            # a sleeping load lifts the coil pin's swing and with it the rail, most at the top of the band
+            frequency = frequency or 50.0
+            tag = f"{frequency:g}hz" + ("_open" if open_output else "")
+            figures = run_steady(header, netlist, vdd, frequency, folder, tag, output_load=None if open_output else LOAD_OHMS)
+        else:
+            figures = run_steady(header, netlist, vdd, 10.0, folder, "10hz")
+            # the clamp must also hold at the top of the harvester band, where the pump droops least and the
+            # comparators lag most against the coil current
+            if vdd >= 1.1 - 1e-9:
+                fast = run_steady(header, netlist, vdd, 50.0, folder, "50hz")
+                for name, printed in FAST_FIGURES.items():
+                    print(f"{printed} = {fast[name]:.6g}")
+                figures["vaux_max_v"] = max(figures["vaux_max_v"], fast["vaux_max_v"])
     except (SimulationError, WaveformError) as error:
         print(f"steady: {error}", file=sys.stderr)
         return 1

@@ -122,3 +122,43 @@ def test_a_rail_case_run_again_after_a_stop_keeps_its_value_and_is_named(tmp_pat
     cells = table_row(lines)
     assert cells[3:7] == ["2", "0", "5.50", "6.50"]
     assert any("run again at a shorter maximum step: 10001 low at 0.403 ms" in line for line in lines)
+
+
+def write_steady(folder, name, process, temperature, output, status="0"):
+    point = folder / "spec" / "steady" / name
+    point.mkdir(parents=True)
+    point.joinpath("header.spice").write_text(
+        f"* {name}\n.lib /kit/cornerMOShv.lib mos_{process}\n.temp {temperature}\n.param vdd=1.1\n.param open=1.0\n")
+    point.joinpath("command.log").write_text(output)
+    folder.with_name(folder.name + ".log").write_text(
+        f"target: clamp\ncommand: signoff sim signoff/icerect.toml steady --out {folder}\nrevision: abc1234\nchanged: \nexit: {status}\n")
+
+
+def clamp_row(lines, name):
+    row = next(line for line in lines if line.startswith(f"| {name} |"))
+    return [cell.strip() for cell in row.strip("|").split("|")]
+
+
+def test_clamp_names_every_rail_above_the_limit_in_either_order(tmp_path):
+    folder = tmp_path / "rail"
+    write_steady(folder, "ss_hot", "ss", 70, "vaux_max_v = 3.31\nclamp_na = 1500\nvaux_headroom_v = 1.1\n")
+    write_steady(folder, "tt_cold", "tt", 0, "vaux_max_v = 3.29\nclamp_na = 900\nvaux_headroom_v = 1.2\n")
+    lines, logs, done = records_summary.clamp([str(folder)], "signoff/icerect.toml")
+    assert done
+    assert clamp_row(lines, "ss_hot")[1:6] == ["ss", "70", "1.1", "open", "3.3100"]
+    assert clamp_row(lines, "ss_hot")[-1] == "above 3.3 V"
+    assert clamp_row(lines, "tt_cold")[-1] == "met"
+    assert clamp_row(lines, "tt_cold")[8] == "900.0"
+    assert [line for line in lines if line.startswith("- rail above")] == ["- rail above 3.3 V at ss_hot: 3.3100 V"]
+    assert logs[0]["status"] == 0
+
+
+def test_clamp_reports_a_failed_point_and_a_missing_header(tmp_path):
+    folder = tmp_path / "rail"
+    write_steady(folder, "ff_hot", "ff", 70, "steady: ngspice failed in steady_50hz.log: Timestep too small\n", status="1")
+    (folder / "spec" / "steady" / "bare").mkdir()
+    lines, logs, done = records_summary.clamp([str(folder)], "signoff/icerect.toml")
+    assert not done
+    assert clamp_row(lines, "ff_hot")[-1].startswith("failed: ngspice failed")
+    assert clamp_row(lines, "bare")[-1] == "no header"
+    assert logs[0]["status"] == 1
