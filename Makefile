@@ -10,6 +10,9 @@ all: netlists layout
 netlists: $(NETLISTS)
 
 # xschem exits 1 with no netlist when HOME has no .xschem folder
+# the pump's netlist holds its clamp
+build/xschem/pump.spice: xschem/clamp.sch xschem/clamp.sym
+
 build/xschem/%.spice: xschem/%.sch
 	@mkdir -p build/xschem $(HOME)/.xschem
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set top_is_subckt 1' -o build/xschem $<

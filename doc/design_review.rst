@@ -244,3 +244,68 @@ needed a change to the circuit or a bench, and each is shown by the run named be
        0 C it then rises after 1.2 ms, so ``ron`` reads the switches from 2.7 ms in place of 1.2 ms.
      - Row holdoff_p at ss and ff; ron at every corner and at the four crossings; cold_start at ss
        (0.516 s and 0.677 s at 0.9 V and 0.8 V peak).
+
+Review of the drawn core
+------------------------
+
+Revision d91068d, with hs_diode drawn and signed off, was run again on a clean clone and then at points of the
+specification's ranges that the three corners do not pair. The cases below needed a change to the circuit or a
+bench, and each is shown by the run named beside it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 12 26 22
+
+   * - Tag
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - D1
+     - ``steady`` with slow transistors at 70 C, 1.1 V peak, 50 Hz: VAUX reached 3.339 V. With the output
+       open at 1.1 V peak and 50 Hz it reached 3.363 V at tt and 3.401 V at ss, 70 C. The seven diode-connected
+       PMOS of the clamp have a soft knee that moves with process and temperature (7 nA to 1.96 uA at 3.2 V).
+     - device rating, misses the rail row over the specified range
+     - A shunt clamp with gain (clamp.sch): a PTAT core on vertical PNPs sets a bandgap reference, a divider
+       of five identical PMOS in their own wells compares 2/5 of VAUX with it, and an amplifier drives an
+       NMOS shunt to VSS. Its own current is 14 to 37 nA below the trip, and it sinks over 4 uA at 3.3 V.
+       The trip spreads by 15 mV (1 sigma) under mismatch.
+     - Locked row aux_max_hot; own rows aux_max_open and aux_max_open_hot (open output, 1.1 V, 50 Hz),
+       clamp_idle (current at each corner's operating point), clamp_trip, clamp_sink, clamp_quiescent,
+       clamp_stability (phase margin with the 470 nF reservoir), clamp_start_low and clamp_start_high (no
+       latch). ``make clamp`` records the rail at tt, ss and ff at 0 and 70 C with 40 kOhm and open.
+   * - D2
+     - ``steady`` at ss, 1.1 V peak, 50 Hz: 0.95% reverse charge on the high side and 0.52% on the low
+       side, unread by any row. The high-side switch opened 138 us after V_AK crossed zero.
+     - margin on reverse blocking at the top of the band
+     - None yet for the lag. The 50 Hz run's reverse shares are printed and held.
+     - Own rows reverse_hs_50hz and reverse_ls_50hz (at most 1% at 1.1 V peak, every corner) and the same
+       pair at ss and 70 C.
+   * - D3
+     - ``bias_start`` with the start-up leg cut: the reference copy shares the fault and rests at zero, so
+       the fault was caught only because no ratio was printed.
+     - voids the start-up evidence
+     - A 100 nA pulse into the reference copy's nbias, ending 1.5 s before any reading, starts it without
+       its own start-up leg. The design is unchanged.
+     - The planted fault bias_no_startup fails bias_start by its figure (0.00047 at tt).
+   * - D4
+     - ``holdoff`` read the gates from 20 us to 2 ms and never checked that READY rose inside that window.
+     - voids the race evidence of C11
+     - The deck prints READY's edge in each run. At rails of 1.0 V and above it withholds both gate figures
+       when READY did not rise inside the window. At 0.6 V it prints whether READY rose and keeps the gate
+       readings.
+     - Rows holdoff_p and holdoff_n at ss and ff.
+   * - D5
+     - A start at ss, 0.9 V into 20 kOhm: in the cycle after READY the input-range hold kept the high side
+       open, the cycle's forward charge was near zero, and the per-cycle reverse share read 2.55e9%.
+     - the start rows were undefined in such a cycle
+     - A cycle counts as closed when the switch gate passes half the rail. Open cycles are counted, and
+       their reverse charge is set against the mean forward charge of the closed cycles. The high side
+       pauses while VOUT is above VCTL by design.
+     - Own rows start_reverse_idle_hs and start_reverse_idle_ls (at most 1%); ``make start-heavy`` records
+       the start at ss, 0.9 V and 20 kOhm.
+   * - D6
+     - The pending rows ci_time and steady_cpu were measured while a record run held a core.
+     - pending list not true
+     - CI and the steady run are timed on an otherwise idle machine.
+     - signoff/pending

@@ -60,62 +60,12 @@ N -100 -400 -100 -100 {}
 N -100 -100 -100 200 {}
 N -100 200 -100 500 {}
 N -100 500 -100 600 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 600 -480 0 0 {name=M1 l=1u w=150u ng=15 m=1 model=sg13_hv_pmos spiceprefix=X}
-N 620 -600 620 -510 {}
-N 620 -480 620 -510 {}
-N 580 -480 550 -480 {}
-N 550 -480 550 -400 {}
-N 550 -400 620 -400 {}
-N 620 -450 620 -400 {}
-N 620 -400 620 -350 {}
-C {lab_pin.sym} 620 -400 0 1 {name=p101 lab=clamp1}
-C {sg13g2_pr/sg13_hv_pmos.sym} 600 -320 0 0 {name=M2 l=1u w=150u ng=15 m=1 model=sg13_hv_pmos spiceprefix=X}
-N 620 -320 620 -350 {}
-N 580 -320 550 -320 {}
-N 550 -320 550 -240 {}
-N 550 -240 620 -240 {}
-N 620 -290 620 -240 {}
-N 620 -240 620 -190 {}
-C {lab_pin.sym} 620 -240 0 1 {name=p105 lab=clamp2}
-C {sg13g2_pr/sg13_hv_pmos.sym} 600 -160 0 0 {name=M3 l=1u w=150u ng=15 m=1 model=sg13_hv_pmos spiceprefix=X}
-N 620 -160 620 -190 {}
-N 580 -160 550 -160 {}
-N 550 -160 550 -80 {}
-N 550 -80 620 -80 {}
-N 620 -130 620 -80 {}
-N 620 -80 620 -30 {}
-C {lab_pin.sym} 620 -80 0 1 {name=p109 lab=clamp3}
-C {sg13g2_pr/sg13_hv_pmos.sym} 600 0 0 0 {name=M4 l=1u w=150u ng=15 m=1 model=sg13_hv_pmos spiceprefix=X}
-N 620 0 620 -30 {}
-N 580 0 550 0 {}
-N 550 0 550 80 {}
-N 550 80 620 80 {}
-N 620 30 620 80 {}
-N 620 80 620 130 {}
-C {lab_pin.sym} 620 80 0 1 {name=p113 lab=clamp4}
-C {sg13g2_pr/sg13_hv_pmos.sym} 600 160 0 0 {name=M5 l=1u w=150u ng=15 m=1 model=sg13_hv_pmos spiceprefix=X}
-N 620 160 620 130 {}
-N 580 160 550 160 {}
-N 550 160 550 240 {}
-N 550 240 620 240 {}
-N 620 190 620 240 {}
-N 620 240 620 290 {}
-C {lab_pin.sym} 620 240 0 1 {name=p117 lab=clamp5}
-C {sg13g2_pr/sg13_hv_pmos.sym} 600 320 0 0 {name=M6 l=1u w=150u ng=15 m=1 model=sg13_hv_pmos spiceprefix=X}
-N 620 320 620 290 {}
-N 580 320 550 320 {}
-N 550 320 550 400 {}
-N 550 400 620 400 {}
-N 620 350 620 400 {}
-N 620 400 620 450 {}
-C {lab_pin.sym} 620 400 0 1 {name=p121 lab=clamp6}
-C {sg13g2_pr/sg13_hv_pmos.sym} 600 480 0 0 {name=M7 l=1u w=150u ng=15 m=1 model=sg13_hv_pmos spiceprefix=X}
-N 620 480 620 450 {}
-N 580 480 550 480 {}
-N 550 480 550 560 {}
-N 550 560 620 560 {}
-N 620 510 620 560 {}
-N 620 560 620 600 {}
-T {clamp of seven diode-connected pmos, each in its own well} 780 -40 0 0 0.2 0.2 {}
-T {seven in series: the rail stays near 2.9 V at tt, 1.0 V peak} 780 -10 0 0 0.2 0.2 {}
-T {150u/1u: a 50 Hz rail at 1.1 V peak stays below 3.3 V at tt, where the load is lightest} 780 20 0 0 0.2 0.2 {}
+C {xschem/clamp.sym} 620 0 0 0 {name=x1}
+N 620 -600 620 -200 {}
+N 620 -200 620 -80 {}
+N 620 80 620 600 {}
+N 520 0 480 0 {}
+N 480 0 480 -200 {}
+N 480 -200 620 -200 {}
+T {shunt clamp with a bandgap trip near 3.2 V (xschem/clamp.sch)} 700 -40 0 0 0.2 0.2 {}
+T {SENSE is tied to VAUX here, so the loop can be broken at SENSE in a testbench} 700 -10 0 0 0.2 0.2 {}
