@@ -103,7 +103,7 @@ step:
 	$(call record,signoff sim bench/records.toml amplitude_step --corner ss -j 1,$(RUNS)/step)
 	python3 bench/records_summary.py step --configuration bench/records.toml $(RUNS)/step > $(RUNS)/step.md
 
-SHORT_BENCHES := pump bias_start threshold_hs ron holdoff threshold_ls comp_p_op
+SHORT_BENCHES := pump clamp_loop clamp_start bias_start threshold_hs ron holdoff threshold_ls comp_p_op
 
 crossings:
 	$(call record,signoff sim bench/records.toml $(SHORT_BENCHES) --corner ss_high --samples 0 -j 2,$(RUNS)/crossings/ss_high)
