@@ -307,5 +307,6 @@ bench, and each is shown by the run named beside it.
    * - D6
      - The pending rows ci_time and steady_cpu were measured while a record run held a core.
      - pending list not true
-     - CI and the steady run are timed on an otherwise idle machine.
-     - signoff/pending
+     - CI and the steady run are timed on an otherwise idle machine. On revision eb559e9, ``bash .ci/run``
+       on a clean clone took 24 min 13 s, and the ten cycles of steady at tt took 321 s of CPU.
+     - ci_time is removed from signoff/pending; steady_cpu stays there with the new figure.

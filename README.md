@@ -2,7 +2,11 @@
 
 icerect is an active voltage-doubler rectifier for electromagnetic vibration harvesters, built as hard IP on IHP SG13G2 with sg13_hv devices only. It takes the coil of a harvester (0.9 to 1.1 V peak, 10 to 50 Hz) and charges a split output capacitor for the microcontroller of a battery-less sensor node. It needs no supply of its own: a two-stage Dickson pump builds its auxiliary rail from the coil pin.
 
-Two active diodes take the place of the diodes of a voltage doubler. Each is a comparator whose input pair is unbalanced by a ratio of unit fingers, so its switch opens just before the forward voltage reaches zero. The offset is large enough that no mismatch sample moves the turn-off threshold below zero, so the diode never conducts in reverse. The control (bias and both comparators) runs on about 110 nA. While a switch is open, a unit of the bias mirror is added to its comparator's first stage, which raises the turn-on threshold to 30 to 40 mV and leaves the turn-off threshold in place, so the open coil cannot close the switch again just after turn-off. COMP_1 reads VOUT only up to about 0.2 V above its supply, so early in a start, while VOUT stands above VCTL, its output is held low and the PMOS switch's body diode conducts, as it does before READY.
+Two active diodes take the place of the diodes of a voltage doubler. Each is a comparator whose input pair is unbalanced by a ratio of unit fingers, so its switch opens just before the forward voltage reaches zero. The offset is large enough that no mismatch sample moves the turn-off threshold below zero, so the diode never conducts in reverse. The control (bias and both comparators) runs on about 110 nA. While a switch is open, a unit of the bias mirror is added to its comparator's first stage, which raises the turn-on threshold to 30 to 40 mV and leaves the turn-off threshold in place, so the open coil cannot close the switch again just after turn-off.
+
+The pump's rail is held below 3.3 V by a shunt clamp with its own bandgap reference. Five equal PMOS in their own wells divide VAUX, an amplifier compares 2/5 of it with the reference, and an NMOS shunt to VSS takes the surplus above a trip of 3.14 to 3.22 V over process and temperature. The clamp draws 14 to 37 nA below its trip and needs no bias from the rest of the IP.
+
+The high side pauses while VOUT is above VCTL. COMP_1 reads VOUT only up to about 0.2 V above its supply, so early in a start its output is held low there and the PMOS switch's body diode conducts, as it does before READY, until the pump has lifted VAUX.
 
 ## Block diagram
 
@@ -42,29 +46,38 @@ Two active diodes take the place of the diodes of a voltage doubler. Each is a c
 
 ## Results
 
-The hs_diode core (COMP_1, its filter and driver, and the PMOS switch) is drawn by layout/hs_diode.tcl, a Magic script, in 14,960 um2 (doc/hs_diode_layout.png). It passes the kit's DRC and matches its schematic in LVS (SIGNOFF PASS for signoff/hs_diode.toml). Every figure below comes from the extracted hs_diode core with the pump, bias and ls_diode on the schematic, except the low-side threshold and comp_p rows, which concern ls_diode alone on the schematic. Each was printed by `signoff run` in `make test` (`bash .ci/run`) on a clean clone of revision 0446d60. Steady figures are measured over the last two of ten cycles at 10 Hz, 40 kOhm load.
+The hs_diode core (COMP_1, its filter and driver, and the PMOS switch) is drawn by layout/hs_diode.tcl, a Magic script, in 14,960 um2 (doc/hs_diode_layout.png). It passes the kit's DRC and matches its schematic in LVS (SIGNOFF PASS for signoff/hs_diode.toml). Every figure below comes from the extracted hs_diode core with the pump (and its clamp), bias and ls_diode on the schematic, except the low-side threshold, comp_p and clamp-bench rows, which concern those blocks alone on the schematic. Each was printed by `signoff run` in `bash .ci/run` on a clean clone of revision eb559e9. Steady figures are measured over the last two of ten cycles at 10 Hz and 40 kOhm unless the row says otherwise.
 
 | Figure | Limit | tt, 27 C, 1.0 V | ss, 0 C, 0.9 V | ff, 70 C, 1.1 V |
 |---|---|---|---|---|
-| PCE | at least 85% (92% stretch at tt) | 95.99% | 95.90% | 94.46% |
-| mean output | at least 1.55 V | 1.850 V | 1.660 V | 2.033 V |
-| reverse charge, high side | at most 1% | 0.00003% | 0.00003% | 0.00003% |
+| PCE | at least 85% (92% stretch at tt) | 96.07% | 95.83% | 95.32% |
+| mean output | at least 1.55 V | 1.850 V | 1.660 V | 2.036 V |
+| reverse charge, high side | at most 1% | 0.00004% | 0.00003% | 0.00005% |
 | reverse charge, low side | at most 1% | 0.0000015% | 0.0000002% | 0.00014% |
+| reverse charge at 1.1 V peak and 50 Hz, high / low side | at most 1% | 0.030% / 0.0000018% | 0.90% / 0.49% | 0.0002% / 0.00014% |
 | gate transitions a cycle, high / low side | at most 2.5 | 2 / 2 | 2 / 2 | 2 / 2 |
 | control current from VCTL | at most 200 nA at tt | 108 nA | | |
-| VAUX above VOUT | at least 0.3 V | 1.05 V | 0.84 V | 0.71 V |
-| highest VAUX at 1.1 V peak, 10 and 50 Hz | below 3.3 V | 3.291 V | 3.238 V | 3.119 V |
+| VAUX above VOUT | at least 0.3 V | 1.08 V | 0.82 V | 1.16 V |
+| highest VAUX at 1.1 V peak, 10 and 50 Hz | at most 3.3 V | 3.179 V | 3.142 V (3.209 V at 70 C) | 3.239 V |
+| highest VAUX, output open, 1.1 V peak, 50 Hz | at most 3.3 V | 3.190 V | 3.148 V (3.220 V at 70 C) | 3.250 V |
+| clamp current at the corner's own operating point | at most 250 nA | 21 nA | 11 nA | 187 nA |
+| clamp current at 3.0 V / at 3.3 V | at most 40 nA / at least 3 uA | 21 nA / 5.0 uA | 14 nA / 4.0 uA | 37 nA / 6.6 uA |
+| clamp trip (1 uA), 30 mismatch samples | 3.05 to 3.28 V | 3.147 to 3.205 V | 3.116 to 3.169 V | 3.192 to 3.259 V |
+| clamp loop phase margin, 0.1 and 3 uA, 470 nF reservoir | at least 45 degrees | 69.5 | 70.7 | 70.5 |
+| final VAUX of four clamp starts from zero | 3.0 to 3.3 V | 3.169 to 3.172 V | 3.136 to 3.139 V | 3.218 to 3.220 V |
 | turn-off threshold, high side, extracted, 30 samples, two rails | 0 to 20 mV | 4.95 to 10.47 mV | 2.86 to 8.67 mV | 7.70 to 12.95 mV |
 | turn-off threshold, low side, 30 samples, two rails | 0 to 20 mV | 4.74 to 9.71 mV | 2.53 to 7.91 mV | 7.55 to 12.02 mV |
 | cold start to 1.3 V, 0.9 V peak | within 1 s at ss | | 0.516 s | |
 | cold start to 1.3 V, 0.8 V peak (stretch) | within 1 s at ss | | 0.677 s | |
 | start at 1.1 V peak: output fall after READY | at most 10 mV | 0 mV | | 0 mV |
-| start at 1.1 V peak: reverse charge after READY, high / low | at most 1% | 0.017% / 0.000003% | | 0.015% / 0.00015% |
+| start at 1.1 V peak: reverse charge after READY in closed cycles, high / low | at most 1% | 0.0035% / 0.000003% | | 0.0056% / 0.00015% |
+| start at 1.1 V peak: reverse charge of open cycles after READY, high / low | at most 1% | 0.0025% / 0% | | 0.0048% / 0% |
+| bias current after start-up, share of the forced value | 0.9 to 1.1 | 1.00 | 1.00 | 1.00 |
 | lowest PMOS gate above VOUT while held off | at least -0.1 V | | -0.011 V | 0.014 V |
 | highest NMOS gate while held off | at most 0.1 V | | 0.0006 V | 0.0006 V |
 | switch on-resistance at 0.4 mA, high / low | 50 to 80 Ohm at tt, 50 to 100 Ohm | 66 / 56 Ohm | 82 / 59 Ohm | 56 / 56 Ohm |
 
-The model's agreement with the transistors is not measured, because the Verilog-A model is not built yet. The 300-sample threshold runs, the start at ff with 0.9 V peak, the amplitude step and the crossings of the specification's ranges are recorded outside CI in doc/corners.md. The rows that are not met, and the parts not built, are listed in `signoff/pending`.
+The highest clamp current while a starting rail is below 2.8 V (stretch, at most 30 nA) reads 20.6, 14.1 and 35.9 nA at tt, ss and ff: at ff it is the clamp's own current at that rail. The model's agreement with the transistors is not measured, because the Verilog-A model is not built yet. The 300-sample threshold runs, the start at ff with 0.9 V peak, the amplitude step, the crossings of the specification's ranges, the clamp across process and temperature and the heavy-load start are recorded outside CI in doc/corners.md. The rows that are not met, and the parts not built, are listed in `signoff/pending`.
 
 ## Sign-off
 
@@ -79,7 +92,7 @@ Two commands do all the set-up on a machine with the PDK, ngspice, xschem and si
 | `make steady` | netlists the schematics, draws the core and runs the steady bench at typical and 1.0 V peak, ending with PCE and VOUT (`VDD=1.1` runs another peak) |
 | `make test` | netlists the schematics, draws the core, runs the measurement tests, then `signoff run` on every configuration in `signoff/` side by side, prints each run's log (build/test/) and `signoff/pending` |
 | `make layout` | draws the hs_diode core with Magic into build/layout/hs_diode.gds |
-| `make records` | the runs recorded outside CI in doc/corners.md (`make -k records` carries on past a failed run) |
+| `make records` | the runs recorded outside CI in doc/corners.md (`make -k records` carries on past a failed run), among them `make clamp` (the rail at every process at 0 and 70 C, 40 kOhm and open) and `make start-heavy` (a start at ss into 20 kOhm) |
 
 CI runs `bash .ci/run`, which installs the missing packages and then calls `make test`.
 
@@ -87,7 +100,7 @@ CI runs `bash .ci/run`, which installs the missing packages and then calls `make
 
 | Folder | Contents |
 |---|---|
-| xschem/ | leaf schematics: pump, bias, comp_n, comp_p, switch_hs, switch_ls |
+| xschem/ | leaf schematics: pump (with its clamp), bias, comp_n, comp_p, switch_hs, switch_ls |
 | spice/ | hs_diode, ls_diode and the top level icerect |
 | layout/ | Magic Tcl script of the hs_diode core |
 | bench/ | ngspice decks, the steady, cold-start and threshold commands, and the configuration of the runs outside CI |

@@ -8,14 +8,16 @@ icerect is signed off at the three corners of `signoff/icerect.limits.toml`, whe
 | ss | ss | 0 C | 0.9 V | wcs |
 | ff | ff | 70 C | 1.1 V | bcs |
 
-The runs in this document take the same circuit beyond those points, once each and outside CI. They are the cold start at ff with the lowest peak (finding R1 of the design review), 300 mismatch samples of each comparator's turn-off threshold at ss and ff (R3), an amplitude step from 0.9 to 1.1 V peak at ss (R5), and the short block benches at four crossings of the specification's ranges. hs_diode is simulated from its extracted layout in every run, and pump, bias and ls_diode from their schematics. No circuit was changed for them.
+The runs in this document take the circuit beyond those points, once each and outside CI. They are the cold start at ff with the lowest peak (finding R1 of the design review), 300 mismatch samples of each comparator's turn-off threshold at ss and ff (R3), an amplitude step from 0.9 to 1.1 V peak at ss (R5), the short block benches at four crossings of the specification's ranges, the rail clamp at every process at both ends of the temperature range (D1), and a start at ss into 20 kOhm (D5). hs_diode is simulated from its extracted layout in every run, and pump, bias and ls_diode from their schematics. No circuit was changed for them.
+
+r1-ff and step were made with the pump's earlier clamp, a stack of seven diode-connected PMOS, and have not been repeated with the present clamp (records_old_clamp in `signoff/pending`). r3 involves no pump.
 
 | Run | Revision | Result |
 |---|---|---|
 | r1-ff | 54ae89d | VOUT reaches 1.3 V after 0.376 s (limit 1 s). The longer start runs to its end at 1.5 s and meets start_fallback (0 mV), start_reverse_hs (0.111 %) and start_reverse_ls (0.00016 %). |
 | r3 | 54ae89d | All 2400 rail cases gave a value, 20 of them on a second attempt at 1.5 us. Every value lies inside 0 to 20 mV. At ss, 12 COMP_1 values (least 2.37 mV) and 5 COMP_2 values (least 2.45 mV) lie below the 3 mV aim. |
 | step | 0446d60 | VAUX stays at least 0.494 V above VOUT, the worst reverse share is 3.7e-5 %, and VAUX reaches 2.995 V. The run passed on its fourth attempt, started from the idle state with uic at a 4 us maximum step. |
-| crossings | 2404ea1 | Every judged row is met at all four crossings, and every bench gave its values. |
+| crossings | 14bac9c | Every judged row is met at all four crossings but the stretch row clamp_start_draw at ff_low (35.9 nA against 30 nA), and every bench gave its values. |
 
 The records were made from a clean clone of each revision, with no uncommitted change (the summaries list none). Revision 54ae89d holds the 40u x 40u READY capacitor. Revision 2404ea1 adds the redrawn schematics of bias, comp_p, pump and switch_ls, whose netlists are unchanged, and the ron deck that reads the switches after 2.7 ms. The first crossings run, on 54ae89d, read the switches at 1.2 to 1.5 ms, before READY had risen at ss_high (ron_hs 1065 Ohm), and stopped in ngspice at the READY edge at ff_low. It is kept in `build/runs/crossings.54ae89d.md` of that clone and is not used here.
 
@@ -28,7 +30,9 @@ Every run is a make target, and `make records` runs all four. A target fails whe
 | r1-ff | cold_start at ff with vdd = 0.9 V | signoff/icerect.toml | 2 | build/runs/r1-ff.md |
 | r3 | threshold_hs and threshold_ls, 300 samples, seed 1, at ss and ff | signoff/icerect.toml | RECORD_JOBS | build/runs/r3.md |
 | step | amplitude_step at ss | bench/records.toml | 1 | build/runs/step.md |
-| crossings | seven block benches at each of four crossing corners | bench/records.toml | 2 | build/runs/crossings.md |
+| crossings | nine block benches at each of four crossing corners | bench/records.toml | 2 | build/runs/crossings.md |
+| clamp | steady at 1.1 V peak and 50 Hz for tt, ss and ff at 0 and 70 C, 40 kOhm and open, then steady at each corner's own point | signoff/icerect.toml | RECORD_JOBS, then 1 | build/runs/clamp.md |
+| start-heavy | cold_start at ss, 0.9 V, 20 kOhm, settle=1 | signoff/icerect.toml | 1 | build/runs/start-heavy.md |
 
 Each signoff run writes its folder under `build/runs/` and, beside it, a log (`FOLDER.log`) and the work tree's uncommitted diff (`FOLDER.diff`). The log holds the make target, the command, the revision from `git rev-parse --short HEAD`, the files changed in the work tree, signoff's own output and its exit status. `bench/records_summary.py` reads these and writes the summary named in the table, from which the tables below are copied.
 
@@ -171,7 +175,7 @@ VOUT follows the step within its first cycle, from 1.655 to 2.014 V, while VAUX 
 
 ## Crossings of the specification's ranges
 
-CI pairs slow transistors with the cold end, the low supply and high passives, and fast transistors with the other ends. The crossings take other pairings of the same ends. The passive cases are run at 27 C and 1.0 V, so that only the process split differs from typical. The IP holds no bipolar device, so hbt is left at its typical section in those two.
+CI pairs slow transistors with the cold end, the low supply and high passives, and fast transistors with the other ends. The crossings take other pairings of the same ends. The passive cases are run at 27 C and 1.0 V, so that only the process split differs from typical. The IP holds bipolar devices only in the clamp's reference, whose hbt corner is left at its typical section in the two passive cases.
 
 | Corner | Case | MOS | Temperature | vdd | res | cap | hbt |
 |---|---|---|---|---|---|---|---|
@@ -181,18 +185,22 @@ CI pairs slow transistors with the cold end, the low supply and high passives, a
 | ff_wcs | fast transistors, high passives | ff | 27 C | 1.0 V | wcs | wcs | typical |
 
     make crossings
-    signoff sim bench/records.toml pump bias_start threshold_hs ron holdoff threshold_ls comp_p_op --corner ss_high --samples 0 -j 2 --out build/runs/crossings/ss_high
-    signoff sim bench/records.toml pump bias_start threshold_hs ron holdoff threshold_ls comp_p_op --corner ff_low --samples 0 -j 2 --out build/runs/crossings/ff_low
-    signoff sim bench/records.toml pump bias_start threshold_hs ron holdoff threshold_ls comp_p_op --corner ss_bcs --samples 0 -j 2 --out build/runs/crossings/ss_bcs
-    signoff sim bench/records.toml pump bias_start threshold_hs ron holdoff threshold_ls comp_p_op --corner ff_wcs --samples 0 -j 2 --out build/runs/crossings/ff_wcs
+    signoff sim bench/records.toml pump clamp_loop clamp_start bias_start threshold_hs ron holdoff threshold_ls comp_p_op --corner ss_high --samples 0 -j 2 --out build/runs/crossings/ss_high
+    (the same for ff_low, ss_bcs and ff_wcs)
 
-All four ran on revision 2404ea1 and exited with status 0. The benches are pump for the pump, bias_start for the bias, threshold_hs, ron and holdoff for hs_diode, and threshold_ls and comp_p_op for ls_diode. ron and holdoff hold both diodes.
+All four ran on revision 14bac9c, on a clean clone, and exited with status 0. The benches are pump, clamp_loop and clamp_start for the pump and its clamp, bias_start for the bias, threshold_hs, ron and holdoff for hs_diode, and threshold_ls and comp_p_op for ls_diode. ron and holdoff hold both diodes. The clamp's benches do not use vdd, so ss_high and ff_low repeat the clamp figures of ss and ff.
 
-`--samples 0` leaves out the locked threshold rows, which carry 30 samples. The rows threshold_hs_nominal and threshold_ls_nominal of `bench/records.toml` judge the same figure without mismatch against the same 0 to 20 mV window, and their value is the worse of the two rail cases.
+`--samples 0` leaves out the rows that carry 30 samples (the two locked threshold rows and clamp_trip). The rows threshold_hs_nominal and threshold_ls_nominal of `bench/records.toml` judge the threshold without mismatch against the same 0 to 20 mV window, and their value is the worse of the two rail cases.
 
 | Row | Limit | ss_high | ff_low | ss_bcs | ff_wcs |
 |---|---|---|---|---|---|
 | bias_start | 0.9 to 1.1 | 1.000 | 1.000 | 1.000 | 1.000 |
+| clamp_sink | at least 3000 nA | 4004 | 6565 | 6409 | 4124 |
+| clamp_quiescent | at most 40 nA | 14.0 | 37.2 | 27.3 | 17.5 |
+| clamp_stability | at least 45 degrees | 70.7 | 70.5 | 69.0 | 71.7 |
+| clamp_start_low | at least 3.0 V | 3.136 | 3.218 | 3.187 | 3.156 |
+| clamp_start_high | at most 3.3 V | 3.139 | 3.220 | 3.189 | 3.158 |
+| clamp_start_draw (stretch) | at most 30 nA | 14.1 | 35.9 | 27.2 | 16.8 |
 | ron_hs | 50 to 100 Ohm | 67.30 | 70.23 | 76.99 | 57.52 |
 | ron_ls | 50 to 100 Ohm | 50.68 | 66.59 | 59.55 | 52.31 |
 | ron_hs_tt | 50 to 80 Ohm | 67.30 | 70.23 | 76.99 | 57.52 |
@@ -203,22 +211,80 @@ All four ran on revision 2404ea1 and exited with status 0. The benches are pump 
 | threshold_hs_nominal | 0 to 20 mV | 4.83 | 10.38 | 8.09 | 6.62 |
 | threshold_ls_nominal | 0 to 20 mV | 5.04 | 10.51 | 8.36 | 6.60 |
 
-Every value in the table meets its row. ron_ls at ss_high is 0.7 Ohm above its lower limit, because the higher rail at 1.1 V peak drives the NMOS gate harder. holdoff_p is least at ss_high, 0.089 V inside its limit. The tt rows hold at every crossing, although they bind only at tt. comp_p_op at ff_wcs, which stopped in ngspice on revision 0e2940d, now gives its value.
+Every row is met but the stretch row clamp_start_draw at ff_low, where 35.9 nA is the clamp's own current at 70 C. ron_ls at ss_high is 0.7 Ohm above its lower limit, because the higher rail at 1.1 V peak drives the NMOS gate harder. holdoff_p is least at ss_high, 0.089 V inside its limit. The tt rows hold at every crossing, although they bind only at tt.
 
-No row judges the pump bench, and bias_start prints more than its ratio. Their figures are recorded here as signoff printed them.
+Figures that no row judges at these corners, as signoff printed them:
 
 | Figure | ss_high | ff_low | ss_bcs | ff_wcs |
 |---|---|---|---|---|
-| pump, mean VAUX over the last cycle | 2.927 V | 2.363 V | 2.667 V | 2.675 V |
-| pump, highest VAUX | 2.949 V | 2.397 V | 2.689 V | 2.701 V |
-| pump, VAUX ripple | 45 mV | 72 mV | 46 mV | 55 mV |
-| pump, clamp current at the settled rail | 2.4 nA | 152 nA | 4.8 nA | 59 nA |
-| pump, clamp current at 2.0 / 2.8 / 3.0 / 3.2 V | 0.07 / 1.4 / 3.1 / 6.9 nA | 49 / 587 / 1080 / 1958 nA | 0.47 / 7.6 / 15 / 31 nA | 5.2 / 93 / 193 / 397 nA |
+| pump, mean VAUX over the last cycle | 2.912 V | 2.509 V | 2.638 V | 2.729 V |
+| pump, highest VAUX | 2.935 V | 2.536 V | 2.662 V | 2.753 V |
+| pump, VAUX ripple | 47 mV | 56 mV | 49 mV | 49 mV |
+| pump, clamp current at the settled rail | 14.0 nA | 34.9 nA | 27.2 nA | 16.7 nA |
+| pump, clamp current at 2.0 / 2.8 / 3.2 V | 0.01 / 14.0 / 3804 nA | 34.4 / 35.9 / 39.1 nA | 27.2 / 27.2 / 5795 nA | 16.3 / 16.8 / 3877 nA |
+| clamp_loop, trip (1 uA) | 3.138 V | 3.219 V | 3.188 V | 3.157 V |
+| clamp_loop, crossover at 3 uA | 146 Hz | 277 Hz | 260 Hz | 157 Hz |
 | bias_start, reference current | 6.93 nA | 16.88 nA | 13.43 nA | 8.04 nA |
-| bias_start, VCTL at READY | 0.693 V | 0.535 V | 0.684 V | 0.562 V |
-| bias_start, highest load during the ramp | 41 nA | 94 nA | 77 nA | 45 nA |
+| bias_start, VCTL at READY | 0.694 V | 0.535 V | 0.684 V | 0.562 V |
+| bias_start, highest load during the ramp | 42 nA | 94 nA | 77 nA | 45 nA |
 
-At ff_low the clamp draws 152 nA at a mean rail of 2.36 V, and 49 nA already at 2.0 V, which is a cost in PCE that no row judges. The bias reference current at ss_high is 6.9 nA, which is above the 5 nA below which bias_start prints no ratio. At ff_low the bias with its comparator and enable loads draws up to 94 nA during the slow ramp, close to the 100 nA start-up budget.
+At ss_high the clamp's core has not started by 2.0 V, so the clamp draws 0.01 nA there. At ff_low the bias with its comparator and enable loads draws up to 94 nA during the slow ramp, and the clamp 34 nA at 2.0 V, so the two together pass the 100 nA start-up budget (start_budget in `signoff/pending`). The first crossings run of the earlier pump (revision 2404ea1, seven-PMOS clamp) read 152 nA of clamp current at ff_low's 2.36 V rail.
+
+## Rail clamp across process and temperature (D1)
+
+The corners pair ss with 0 C and ff with 70 C, but the rail is highest with any process at 70 C and with a light or open output, which lifts the coil pin's swing. `make clamp` runs steady at 1.1 V peak and 50 Hz alone, where the pump droops least, for ss, tt and ff at 0 and 70 C, each with the 40 kOhm load and with the output open, and then steady at each corner's own point (10 Hz, 40 kOhm).
+
+    make clamp
+    signoff sim signoff/icerect.toml steady --corner tt,ss,ff --at vdd=1.1 --at temp=0,70 --at freq=50 --at open=0,1 -j 5 --out build/runs/clamp/rail
+    signoff sim signoff/icerect.toml steady --corner tt --at vdd=1.0 --at temp=27 --at open=0 -j 1 --out build/runs/clamp/normal-tt
+    (the same for ss at 0.9 V, 0 C and ff at 1.1 V, 70 C)
+
+Revision eb559e9, clean clone. The rail run exits with status 1 because the rows on efficiency and reverse charge find no value with the output open, and records_summary.py counts the run as done when every point gave its rail figure, which all twelve did. The clamp current is the mean over the measured cycles of the run's own frequency.
+
+| Process | Temperature | Output | Highest VAUX | VAUX - VOUT | Clamp current |
+|---|---|---|---|---|---|
+| tt | 0 C | 40 kOhm | 3.156 V | 1.087 V | 277 nA |
+| tt | 0 C | open | 3.163 V | 0.969 V | 550 nA |
+| tt | 70 C | 40 kOhm | 3.224 V | 1.151 V | 1006 nA |
+| tt | 70 C | open | 3.235 V | 1.024 V | 1273 nA |
+| ss | 0 C | 40 kOhm | 3.142 V | 1.082 V | 234 nA |
+| ss | 0 C | open | 3.148 V | 0.955 V | 484 nA |
+| ss | 70 C | 40 kOhm | 3.209 V | 1.144 V | 915 nA |
+| ss | 70 C | open | 3.220 V | 1.010 V | 1178 nA |
+| ff | 0 C | 40 kOhm | 3.171 V | 1.096 V | 315 nA |
+| ff | 0 C | open | 3.177 V | 0.984 V | 601 nA |
+| ff | 70 C | 40 kOhm | 3.239 V | 1.160 V | 1063 nA |
+| ff | 70 C | open | 3.250 V | 1.040 V | 1344 nA |
+
+Every point stays below 3.3 V, and the highest rail, 3.250 V (ff, 70 C, open), passes the 3.2 V aim by 50 mV at 70 C (clamp_rail_aim in `signoff/pending`), because the trip rises about 0.7 mV/K. VAUX stays at least 0.95 V above VOUT. The seven-PMOS clamp of revision d91068d reached 3.339 V (ss, 70 C, 40 kOhm) and 3.401 V (ss, 70 C, open) at the same points.
+
+At each corner's own operating point the clamp draws 20.7 nA (tt), 11.2 nA (ss) and 186.8 nA (ff), against 250 nA for clamp_idle. Only ff's rail (3.208 V mean) reaches the trip there, and there the clamp's current is 0.9% of the output power by the pump's cost of 2 x 2.1 V per ampere, while PCE at ff rose from 94.46% with the seven-PMOS clamp to 95.32%.
+
+The clamp's own benches (CI run of revision eb559e9) give a trip of 3.116 to 3.259 V over 30 mismatch samples at each of tt, ss and ff, at least 69.5 degrees of phase margin with the 470 nF reservoir and its 0.1 Ohm at 0.1 uA and 3 uA, and final rails of 3.136 to 3.220 V in four starts from zero through 270 kOhm and 1.36 MOhm, none of which settles low.
+
+## Start at ss into 20 kOhm (D5)
+
+A start with settle=1 at ss, 0.9 V peak and half the board load, where the high side pauses for a whole cycle after READY while VOUT is above VCTL.
+
+    make start-heavy
+    signoff sim signoff/icerect.toml cold_start --corner ss --at vdd=0.9 --at settle=1 --at load=20000 -j 1 --out build/runs/start-heavy
+
+Revision eb559e9, clean clone, 478 s of CPU.
+
+| Figure | Value | Row |
+|---|---|---|
+| t_start_s | 0.380 s | |
+| t_ready_s | 0.227 s | |
+| vout_fallback_mv | 8.88 mV | start_fallback: at most 10 mV (judged at 1.1 V in CI) |
+| closed and open cycles after READY, high side | 12 and 1 | |
+| closed and open cycles after READY, low side | 13 and 0 | |
+| reverse_after_ready_hs_pct (worst closed cycle) | 0.0017% | start_reverse_hs: at most 1% |
+| reverse_idle_hs_pc (open cycle) | 156 pC | |
+| reverse_idle_hs_pct | 0.0017% | start_reverse_idle_hs: at most 1% |
+| reverse_after_ready_ls_pct | 0.0000008% | start_reverse_ls: at most 1% |
+| t_headroom_s | 1.290 s | |
+
+The open cycle is the fifth, which carried 6e-6 pC forward and 156 pC in reverse, so its per-cycle share read 2.55e9% before open cycles were counted apart. VOUT falls 8.88 mV in it, 1.1 mV inside the 10 mV of start_fallback.
 
 ## Open items
 
@@ -227,3 +293,5 @@ At ff_low the clamp draws 152 nA at a mean rail of 2.36 V, and 49 nA already at 
 | 12 COMP_1 and 5 COMP_2 values at ss lie below 3 mV (least 2.37 mV) | r3 | the aim is missed, the locked rows are met; listed as R3_aim in `signoff/pending` |
 | the threshold centres move 4.4 to 4.7 mV from ss to ff | r3 | listed as threshold_centre in `signoff/pending` |
 | VAUX has not settled ten cycles after the step | step | the highest VAUX after the step is a lower bound |
+| the highest rail at 70 C passes the 3.2 V aim (3.250 V at ff, open) | clamp | the 3.3 V rows are met; listed as clamp_rail_aim in `signoff/pending` |
+| r1-ff and step were made with the seven-PMOS clamp | r1-ff, step | not repeated; listed as records_old_clamp in `signoff/pending` |
