@@ -362,8 +362,9 @@ def clamp_current(header, netlist, columns, frequency, folder, tag):
     cut = window(columns, stop - MEASURED * period, stop)
     time = numpy.linspace(cut["time"][0], cut["time"][-1], 2001)
     rail = numpy.interp(time, cut["time"], cut["v(vaux)"])
-    # the clamp's reference starts from zero at the first level, then follows the measured rail
-    settle = 0.05
+    # the clamp's reference starts from zero at the first level, then follows the measured rail; its core takes
+    # over 50 ms to start at ss and 0 C, so the first level is held for 0.5 s
+    settle = 0.5
     points = [(0.0, 0.0), (0.005, rail[0])] + [(settle + t - time[0], v) for t, v in zip(time, rail)]
     source = " ".join(f"{t:.9g} {v:.6f}" for t, v in points)
     end = settle + time[-1] - time[0]
