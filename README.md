@@ -60,7 +60,7 @@ The hs_diode core (COMP_1, its filter and driver, and the PMOS switch) is drawn 
 | VAUX above VOUT | at least 0.3 V | 1.08 V | 0.82 V | 1.16 V |
 | highest VAUX at 1.1 V peak, 10 and 50 Hz | at most 3.3 V | 3.179 V | 3.142 V (3.209 V at 70 C) | 3.239 V |
 | highest VAUX, output open, 1.1 V peak, 50 Hz | at most 3.3 V | 3.190 V | 3.148 V (3.220 V at 70 C) | 3.250 V |
-| clamp current at the corner's own operating point | at most 250 nA | 21 nA | 11 nA | 187 nA |
+| clamp current at the corner's own operating point (revision d3c583c) | at most 250 nA | 21 nA | 14 nA | 187 nA |
 | clamp current at 3.0 V / at 3.3 V | at most 40 nA / at least 3 uA | 21 nA / 5.0 uA | 14 nA / 4.0 uA | 37 nA / 6.6 uA |
 | clamp trip (1 uA), 30 mismatch samples | 3.05 to 3.28 V | 3.147 to 3.205 V | 3.116 to 3.169 V | 3.192 to 3.259 V |
 | clamp loop phase margin, 0.1 and 3 uA, 470 nF reservoir | at least 45 degrees | 69.5 | 70.7 | 70.5 |

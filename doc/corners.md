@@ -239,7 +239,7 @@ The corners pair ss with 0 C and ff with 70 C, but the rail is highest with any 
     signoff sim signoff/icerect.toml steady --corner tt --at vdd=1.0 --at temp=27 --at open=0 -j 1 --out build/runs/clamp/normal-tt
     (the same for ss at 0.9 V, 0 C and ff at 1.1 V, 70 C)
 
-Revision eb559e9, clean clone. The rail run exits with status 1 because the rows on efficiency and reverse charge find no value with the output open, and records_summary.py counts the run as done when every point gave its rail figure, which all twelve did. The clamp current is the mean over the measured cycles of the run's own frequency.
+Revision eb559e9, clean clone. The rail run exits with status 1 because the rows on efficiency and reverse charge find no value with the output open, and records_summary.py counts the run as done when every point gave its rail figure, which all twelve did. The clamp current is the mean over the measured cycles of the run's own frequency. On eb559e9 steady held its clamp copy at the first rail level for only 50 ms before reading it, while the core still starts at ss and 0 C, so these currents can read a few nA low there (11.1 in place of 14.0 nA at ss's own point, replayed by hand); revision d3c583c holds it for 0.5 s.
 
 | Process | Temperature | Output | Highest VAUX | VAUX - VOUT | Clamp current |
 |---|---|---|---|---|---|
@@ -258,7 +258,7 @@ Revision eb559e9, clean clone. The rail run exits with status 1 because the rows
 
 Every point stays below 3.3 V, and the highest rail, 3.250 V (ff, 70 C, open), passes the 3.2 V aim by 50 mV at 70 C (clamp_rail_aim in `signoff/pending`), because the trip rises about 0.7 mV/K. VAUX stays at least 0.95 V above VOUT. The seven-PMOS clamp of revision d91068d reached 3.339 V (ss, 70 C, 40 kOhm) and 3.401 V (ss, 70 C, open) at the same points.
 
-At each corner's own operating point the clamp draws 20.7 nA (tt), 11.2 nA (ss) and 186.8 nA (ff), against 250 nA for clamp_idle. Only ff's rail (3.208 V mean) reaches the trip there, and there the clamp's current is 0.9% of the output power by the pump's cost of 2 x 2.1 V per ampere, while PCE at ff rose from 94.46% with the seven-PMOS clamp to 95.32%.
+At each corner's own operating point the clamp draws 20.7 nA (tt), 14.0 nA (ss) and 186.8 nA (ff) in the CI run of revision d3c583c (11.2 nA at ss on eb559e9, read too early), against 250 nA for clamp_idle. Only ff's rail (3.208 V mean) reaches the trip there, and there the clamp's current is 0.9% of the output power by the pump's cost of 2 x 2.1 V per ampere, while PCE at ff rose from 94.46% with the seven-PMOS clamp to 95.32%.
 
 The clamp's own benches (CI run of revision eb559e9) give a trip of 3.116 to 3.259 V over 30 mismatch samples at each of tt, ss and ff, at least 69.5 degrees of phase margin with the 470 nF reservoir and its 0.1 Ohm at 0.1 uA and 3 uA, and final rails of 3.136 to 3.220 V in four starts from zero through 270 kOhm and 1.36 MOhm, none of which settles low.
 
