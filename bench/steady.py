@@ -7,8 +7,6 @@ balance of the doubler, and the pump capacitors from a short run of the pump alo
 
 import os
 import re
-import resource
-import subprocess
 import sys
 from pathlib import Path
 
@@ -17,6 +15,7 @@ import numpy
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from measure import metrics  # noqa: E402
+from measure.ngspice import CPU_SECONDS, SimulationError, run_ngspice  # noqa: E402,F401
 from measure.waveform import WaveformError, read_wrdata, value_at, window  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -53,13 +52,6 @@ FREE = {"emf", "coil_r", "coil"}
 FAST_FIGURES = {"vaux_max_v": "vaux_max_50hz_v", "vaux_drift_mv": "vaux_drift_50hz_mv", "reverse_hs_pct": "reverse_hs_50hz_pct",
                 "reverse_ls_pct": "reverse_ls_50hz_pct", "clamp_na": "clamp_50hz_na", "cpu_s": "cpu_50hz_s"}
 
-CPU_SECONDS = {}
-
-
-class SimulationError(RuntimeError):
-    pass
-
-
 def doubler_balance(peak, frequency, output_load=LOAD_OHMS):
     """Output voltage at which each half of the doubler replaces exactly the charge that the load draws.
 
@@ -89,23 +81,6 @@ def coil_node(peak, frequency, output, points):
     low = numpy.clip(-emf - output / 2 - THRESHOLD_VOLTS, 0, None) / resistance
     node = output / 2 + emf - SOURCE_OHMS * (high - low)
     return time, node
-
-
-def run_ngspice(deck, name, folder):
-    path = folder / f"{name}.sp"
-    path.write_text(deck)
-    log = folder / f"{name}.log"
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    with open(log, "w") as stream:
-        done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, stdout=stream, stderr=subprocess.STDOUT)
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    CPU_SECONDS[name] = (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
-    text = log.read_text(errors="replace")
-    bad = [line for line in text.splitlines()
-           if re.search(r"^\s*(Error|ERROR|Fatal)\b|Timestep too small|simulation\(s\) aborted|no such vector", line)]
-    if done.returncode != 0 or bad:
-        raise SimulationError(f"ngspice failed in {log}: {bad[0] if bad else f'exit code {done.returncode}'}")
-    return text
 
 
 def load_current(header, netlist, vdd, output, rail, folder, step=10e-6):
