@@ -3,9 +3,10 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 SCHEMATICS := $(wildcard xschem/*.sch)
 NETLISTS := $(patsubst xschem/%.sch,build/xschem/%.spice,$(SCHEMATICS))
 
-.PHONY: all setup netlists layout steady test clean records r1-ff r3 step crossings clamp start-heavy
+.PHONY: all setup netlists layout model steady test clean records r1-ff r3 step crossings clamp start-heavy \
+	model-sweep model-temperature model-check plots
 
-all: netlists layout
+all: netlists layout model
 
 netlists: $(NETLISTS)
 
@@ -18,10 +19,18 @@ build/xschem/%.spice: xschem/%.sch
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set top_is_subckt 1' -o build/xschem $<
 	@test -s $@
 
+# the Verilog-A model; the benches compile their own copy into each run folder
+model: build/model/icerect.osdi
+
+build/model/icerect.osdi: model/icerect.va
+	@mkdir -p build/model
+	openvaf $< -o $@
+	@test -s $@
+
 # python packages and the tools that the machine must carry
 setup:
 	@python3 -c 'import numpy, pytest' 2>/dev/null || python3 -m pip install -q --disable-pip-version-check numpy pytest
-	@for tool in xschem ngspice magic signoff; do command -v $$tool >/dev/null || { echo "missing tool: $$tool" >&2; exit 1; }; done
+	@for tool in xschem ngspice magic openvaf signoff; do command -v $$tool >/dev/null || { echo "missing tool: $$tool" >&2; exit 1; }; done
 	@test -d $(PDK_ROOT)/ihp-sg13g2 || { echo "missing PDK: $(PDK_ROOT)/ihp-sg13g2" >&2; exit 1; }
 
 clean:
@@ -35,14 +44,14 @@ VDD ?= 1.0
 
 # signoff sim exits non-zero while any row of the bench stays unmeasured (model_agreement, until the model
 # exists), so the run's success is read from its values: both figures present
-steady: setup netlists layout
+steady: setup netlists layout model
 	@signoff sim signoff/icerect.toml steady --corner tt --at vdd=$(VDD) --out build/steady; \
 	awk -F, '$$1 == "pce" { pce = pce " " $$3 } $$1 == "vout" { vout = vout " " $$3 } \
 	  END { if (pce == "" || vout == "") { print "steady: the run gave no PCE or VOUT" > "/dev/stderr"; exit 1 } \
 	  print "PCE =" pce " %"; print "VOUT =" vout " V" }' build/steady/spec/values.csv
 
 # the configurations run side by side, each into its own log, printed whole once all have ended
-test: setup netlists layout
+test: setup netlists layout model
 	python3 -m pytest -q tests
 	@mkdir -p build/test; status=0; pids=""; \
 	for config in $(CONFIGS); do \
@@ -64,7 +73,7 @@ build/layout/hs_diode.gds: layout/hs_diode.tcl
 	@test -s $@
 
 # runs recorded outside CI
-records: r1-ff r3 step crossings clamp start-heavy
+records: r1-ff r3 step crossings clamp start-heavy model-sweep model-temperature model-check
 
 RUNS := build/runs
 comma := ,
@@ -121,3 +130,28 @@ clamp:
 	$(call record,signoff sim signoff/icerect.toml steady --corner ss --at vdd=0.9 --at temp=0 --at open=0 -j 1,$(RUNS)/clamp/normal-ss)
 	$(call record,signoff sim signoff/icerect.toml steady --corner ff --at vdd=1.1 --at temp=70 --at open=0 -j 1,$(RUNS)/clamp/normal-ff)
 	python3 bench/records_summary.py clamp $(RUNS)/clamp/rail $(addprefix $(RUNS)/clamp/normal-,tt ss ff) > $(RUNS)/clamp.md
+
+# the model against load (10 Hz) and frequency (40 kOhm) at each corner's own peak and at 1.1 V, and slow at 70 C
+model-sweep:
+	$(call record,signoff sim bench/records.toml model_sweep --corner tt$(comma)ss$(comma)ff -j $(RECORD_JOBS),$(RUNS)/model-sweep/own)
+	$(call record,signoff sim bench/records.toml model_sweep --corner tt$(comma)ss$(comma)ff --at vdd=1.1 -j $(RECORD_JOBS),$(RUNS)/model-sweep/high)
+	$(call record,signoff sim bench/records.toml model_sweep --corner ss --at vdd=1.1 --at temp=70 -j 1,$(RUNS)/model-sweep/hot)
+	python3 bench/records_summary.py model-sweep --csv doc/model_sweep.csv $(addprefix $(RUNS)/model-sweep/,own high hot) > $(RUNS)/model-sweep.md
+
+# the model at both ends of the temperature range and at 27 C, 1.1 V peak and 50 Hz, 40 kOhm and open
+model-temperature:
+	$(call record,signoff sim bench/records.toml model_temperature --corner tt$(comma)ss$(comma)ff --at vdd=1.1 --at temp=0$(comma)27$(comma)70 -j $(RECORD_JOBS),$(RUNS)/model-temperature)
+	python3 bench/records_summary.py model-sweep --csv doc/model_temperature.csv $(RUNS)/model-temperature > $(RUNS)/model-temperature.md
+
+# the transistors at two points of the model's sweep away from 10 Hz and 40 kOhm, and at the model's highest rail
+CHECK_POINT := --corner tt --at vdd=1.0 --at temp=27 --at open=0
+model-check:
+	$(call record,signoff sim signoff/icerect.toml steady $(CHECK_POINT) --at freq=30 -j 1,$(RUNS)/model-check/freq30)
+	$(call record,signoff sim signoff/icerect.toml steady $(CHECK_POINT) --at load=160000 -j 1,$(RUNS)/model-check/load160k)
+	$(call record,signoff sim signoff/icerect.toml steady $(RAIL_POINT) -j 1,$(RUNS)/model-check/rail)
+	python3 bench/records_summary.py model-check --csv doc/model_check.csv $(addprefix $(RUNS)/model-check/,freq30 load160k rail) > $(RUNS)/model-check.md
+
+# pictures for the datasheet, from the runs above and from a steady run and a cold start at typical
+plots:
+	@python3 -c 'import matplotlib' 2>/dev/null || python3 -m pip install -q --disable-pip-version-check matplotlib
+	python3 bench/plots.py --runs $(RUNS) --out doc

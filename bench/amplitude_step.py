@@ -13,6 +13,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 import steady  # noqa: E402
+from model import characterise, run  # noqa: E402
 from measure import metrics  # noqa: E402
 from measure.waveform import WaveformError, read_wrdata, window  # noqa: E402
 
@@ -29,9 +30,9 @@ def replace_once(text, pattern, replacement):
     return changed
 
 
-def step_deck(header, netlist, vdd, output, pump, state, step, cold):
+def step_deck(header, netlist, vdd, state, idle, step, cold):
     period = 1 / FREQUENCY
-    start = steady.precharge_card(output, pump, state, cold)
+    start = steady.precharge_card(state, idle, cold)
     deck = steady.steady_deck(header, netlist, vdd, FREQUENCY, start, step, cold, BEFORE + AFTER)
     deck = replace_once(deck, r"\A\*.*$", f"* icerect amplitude step, {vdd:g} to {FINAL_PEAK:g} V peak at {FREQUENCY:g} Hz")
     # the added source starts after whole periods, so the step falls on a rising zero crossing of the EMF
@@ -46,24 +47,22 @@ def step_deck(header, netlist, vdd, output, pump, state, step, cold):
 
 
 def settle(header, netlist, vdd, folder):
-    """Output, pump and idle state for the lower peak, settled as the steady bench settles them."""
-    output = steady.doubler_balance(vdd, FREQUENCY)
-    rail = min(2 * output - 1.0, 3.2)
-    for _ in range(2):
-        load, state = steady.idle_run(header, netlist, vdd, output, rail, folder)
-        pump = steady.pump_precharge(header, netlist, vdd, FREQUENCY, output, load, rail, folder)
-        rail = pump["vaux"]
-    return output, pump, state
+    """The model's steady state at the lower peak and the idle state of the IP, as the steady bench takes them."""
+    taken = characterise.characterise(header, netlist, vdd, folder)
+    osdi = run.compile_model(folder)
+    temp = float(os.environ.get("SIGNOFF_TEMP", "27"))
+    state, _, _ = run.steady_state(osdi, taken.params, vdd, FREQUENCY, steady.LOAD_OHMS, folder, temp=temp)
+    return state, taken.idle_state
 
 
 def run_step(header, netlist, vdd, folder):
-    output, pump, state = settle(header, netlist, vdd, folder)
+    state, idle = settle(header, netlist, vdd, folder)
 
     # same retries as the steady bench: another maximum step for a too-small time step in the Schottky model,
     # and a start from the idle state with uic where the operating point falls back to a transient one
     cold = False
     for attempt, step in enumerate(steady.MAXIMUM_STEPS, 1):
-        deck = step_deck(header, netlist, vdd, output, pump, state, step, cold)
+        deck = step_deck(header, netlist, vdd, state, idle, step, cold)
         try:
             text = steady.run_ngspice(deck, "step", folder)
         except steady.SimulationError as error:
@@ -82,7 +81,7 @@ def run_step(header, netlist, vdd, folder):
         cold = True
     (folder / "steady.txt").rename(folder / "step.txt")
     columns = read_wrdata(folder / "step.txt", steady.SAVED)
-    return attempt, step, output, pump, columns
+    return attempt, step, state, columns
 
 
 def cycle_figures(columns, start, stop):
@@ -119,7 +118,7 @@ def main():
     period = 1 / FREQUENCY
     try:
         steady.use_gate_names(netlist)
-        attempt, step, output, pump, columns = run_step(header, netlist, vdd, folder)
+        attempt, step, state, columns = run_step(header, netlist, vdd, folder)
         cycles = [cycle_figures(columns, index * period, (index + 1) * period) for index in range(BEFORE + AFTER)]
     except (steady.SimulationError, WaveformError) as error:
         print(f"amplitude_step: {error}", file=sys.stderr)
@@ -137,8 +136,8 @@ def main():
               + ", ".join(f"{name} {figures[name]:.5g}" for name in names))
 
     after = cycles[BEFORE:]
-    print(f"precharge_vout_v = {output:.6g}")
-    print(f"precharge_vaux_v = {pump['vaux']:.6g}")
+    print(f"precharge_vout_v = {state['vout']:.6g}")
+    print(f"precharge_vaux_v = {state['vaux']:.6g}")
     print(f"attempts = {attempt}")
     print(f"maximum_step_us = {step * 1e6:.3g}")
     print(f"cpu_s = {steady.CPU_SECONDS['step']:.4g}")

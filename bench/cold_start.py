@@ -119,6 +119,14 @@ def run_start(header, netlist, vdd, load, folder, settle):
     return columns, cycle + 1, cpu
 
 
+def keep_waveform(columns, path, points=4000):
+    """The start resampled on an even grid, for the datasheet's picture; the run's own files keep one cycle each."""
+    time = numpy.linspace(columns["time"][0], columns["time"][-1], points)
+    names = ["v(vin)", "v(vout)", "v(vaux)", "v(xdut.ready)"]
+    table = numpy.column_stack([time] + [numpy.interp(time, columns["time"], columns[name]) for name in names])
+    numpy.savetxt(path, table, header=" ".join(["time"] + names), comments="", fmt="%.6g")
+
+
 def load_setting(environment):
     load = float(environment.get("SIGNOFF_LOAD", "") or steady.LOAD_OHMS)
     if not 0 < load < float("inf"):
@@ -144,6 +152,7 @@ def main():
         figures = start_figures(columns)
         switch_cycles = settle_figures(columns, figures) if settle else []
         table = cycle_table(columns)
+        keep_waveform(columns, folder / "start.txt")
     except (steady.SimulationError, WaveformError) as error:
         print(f"cold_start: {error}", file=sys.stderr)
         return 1

@@ -358,16 +358,122 @@ def clamp(folders, configuration):
     return heading(logs) + lines + [""] + notes, logs, done
 
 
-KINDS = {"thresholds": thresholds, "cold-start": cold_start, "step": step, "crossings": crossings, "clamp": clamp}
+# a point is named where it breaks a limit of the specification: the rail and the reverse share at 1.1 V peak,
+# and the mean output at 40 kOhm and the corner's own peak
+OWN_PEAK_V = {"tt": 1.0, "ss": 0.9, "ff": 1.1}
+HIGH_PEAK_V = 1.1
+REVERSE_LIMIT_PCT = 1.0
+OUTPUT_LIMIT_V = 1.55
+SWEEP_FIELDS = ("process", "temp", "peak", "frequency_hz", "load", "pce_pct", "vout_mean_v", "vaux_max_v",
+                "reverse_hs_pct", "reverse_ls_pct", "cpu_s", "status", "named")
+
+
+def sweep_rows(folders):
+    """Every point of the model's sweeps, with the corner each was run at and the limits it breaks."""
+    rows = []
+    for folder in folders:
+        for bench in ("model_sweep", "model_temperature"):
+            for point in point_folders(folder, bench):
+                setting = point_setting(point)
+                path = point / "sweep.csv"
+                if setting is None or not path.exists():
+                    rows.append({"process": point.name, "status": "failed: no header or no sweep.csv", "named": ""})
+                    continue
+                with open(path, newline="") as stream:
+                    for entry in csv.DictReader(stream):
+                        row = {"process": setting["process"], "temp": setting["temp"], "peak": setting["peak"], **entry}
+                        row["named"] = "; ".join(sweep_breaks(row))
+                        rows.append(row)
+    return rows
+
+
+def sweep_breaks(row):
+    if row.get("status") != "settled":
+        return []
+    named = []
+    peak = float(row["peak"])
+    high = abs(peak - HIGH_PEAK_V) < 1e-6
+    if float(row["vaux_max_v"]) > RAIL_LIMIT_V:
+        named.append("rail above 3.3 V")
+    for side in ("hs", "ls"):
+        value = row.get(f"reverse_{side}_pct", "")
+        if high and value not in ("", None) and math.isfinite(float(value)) and float(value) > REVERSE_LIMIT_PCT:
+            named.append(f"reverse share {side} above 1%")
+    own = abs(peak - OWN_PEAK_V.get(row["process"], math.nan)) < 1e-6
+    if own and row["load"] == "40000" and float(row["vout_mean_v"]) < OUTPUT_LIMIT_V:
+        named.append("VOUT below 1.55 V")
+    return named
+
+
+def model_sweep(folders, configuration, table=None):
+    """The model's sweeps as a Markdown table, and as CSV where asked, with every failed point kept."""
+    logs = [run_log(folder) for folder in folders]
+    rows = sweep_rows(folders)
+    lines = ["| Process | Temp (C) | Peak (V) | Freq (Hz) | Load (Ohm) | PCE (%) | VOUT (V) | Highest VAUX (V) "
+             "| Reverse hs (%) | Reverse ls (%) | Status |", "|---|---|---|---|---|---|---|---|---|---|---|"]
+    for row in rows:
+        values = [row.get(name, "") for name in SWEEP_FIELDS]
+        status = row.get("status", "")
+        if row.get("named"):
+            status += f", {row['named']}"
+        lines.append("| " + " | ".join(str(value) for value in values[:10]) + f" | {status} |")
+    if table:
+        with open(table, "w", newline="") as stream:
+            for log in logs:
+                stream.write(f"# {log['command'] or 'no command recorded'} (revision {log['revision'] or 'unknown'}, {state(log)})\n")
+            writer = csv.DictWriter(stream, SWEEP_FIELDS, restval="", extrasaction="ignore")
+            writer.writeheader()
+            writer.writerows(rows)
+    done = bool(rows) and all(row.get("status") == "settled" for row in rows)
+    return heading(logs) + lines, logs, done
+
+
+CHECK_FIGURES = ("pce_pct", "model_pce_pct", "pce_error_pp", "vout_mean_v", "model_vout_mean_v", "vaux_max_v",
+                 "model_vaux_max_v", "reverse_hs_pct", "model_reverse_hs_pct", "reverse_ls_pct", "model_reverse_ls_pct")
+
+
+def model_check(folders, configuration, table=None):
+    """The steady runs of the transistors beside the model's figures at the same points."""
+    logs = [run_log(folder) for folder in folders]
+    lines = ["| Point | " + " | ".join(CHECK_FIGURES) + " | Status |", "|---|" + "---|" * (len(CHECK_FIGURES) + 1)]
+    rows = []
+    for folder in folders:
+        for point in point_folders(folder, "steady"):
+            figures = printed_figures(point / "command.log")
+            text = (point / "command.log").read_text(errors="replace") if (point / "command.log").exists() else ""
+            stop = re.search(r"(?m)^steady: (.*)$", text)
+            status = f"failed: {stop.group(1)}" if stop else ("done" if "vaux_max_v" in figures else "no figures")
+            row = {"point": f"{Path(folder).name}/{point.name}", **{name: figures.get(name, "") for name in CHECK_FIGURES},
+                   "status": status}
+            rows.append(row)
+            lines.append(f"| {row['point']} | " + " | ".join(str(row[name]) for name in CHECK_FIGURES) + f" | {status} |")
+    if table:
+        with open(table, "w", newline="") as stream:
+            for log in logs:
+                stream.write(f"# {log['command'] or 'no command recorded'} (revision {log['revision'] or 'unknown'}, {state(log)})\n")
+            writer = csv.DictWriter(stream, ("point", *CHECK_FIGURES, "status"))
+            writer.writeheader()
+            writer.writerows(rows)
+    done = bool(rows) and all(row["status"] == "done" for row in rows)
+    return heading(logs) + lines, logs, done
+
+
+KINDS = {"thresholds": thresholds, "cold-start": cold_start, "step": step, "crossings": crossings, "clamp": clamp,
+         "model-sweep": model_sweep, "model-check": model_check}
+TABLES = ("model-sweep", "model-check")
 
 
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("kind", choices=list(KINDS))
     parser.add_argument("--configuration", default="signoff/icerect.toml")
+    parser.add_argument("--csv", help="model-sweep and model-check: also write the points as CSV")
     parser.add_argument("folders", nargs="+")
     options = parser.parse_args()
-    result = KINDS[options.kind](options.folders, options.configuration)
+    if options.kind in TABLES:
+        result = KINDS[options.kind](options.folders, options.configuration, options.csv)
+    else:
+        result = KINDS[options.kind](options.folders, options.configuration)
     lines, logs = result[:2]
     print("\n".join(lines))
     done = result[2] if len(result) > 2 else all(log["status"] == 0 for log in logs)

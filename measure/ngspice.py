@@ -11,6 +11,15 @@ class SimulationError(RuntimeError):
     pass
 
 
+def node_card(card, values):
+    """An .ic or .nodeset card of (node, volts) pairs, six to a line."""
+    lines = []
+    for start in range(0, len(values), 6):
+        words = " ".join(f"v({name})={value:.6g}" for name, value in values[start:start + 6])
+        lines.append((f"{card} " if start == 0 else "+ ") + words)
+    return "\n".join(lines)
+
+
 def run_ngspice(deck, name, folder):
     path = folder / f"{name}.sp"
     path.write_text(deck)

@@ -7,20 +7,6 @@ from cold_start_post import settle_figures, start_figures
 from measure.waveform import WaveformError
 
 
-def test_doubler_balance_matches_hand_figures():
-    # charge balance with 140 Ohm per path gives 1.66, 1.85 and 2.03 V; this path has 115 Ohm, so a little more
-    outputs = [steady.doubler_balance(peak, 10.0) for peak in (0.9, 1.0, 1.1)]
-    assert outputs[0] < outputs[1] < outputs[2]
-    assert outputs[1] == pytest.approx(1.88, abs=0.04)
-
-
-def test_coil_node_stays_between_rails():
-    time, node = steady.coil_node(1.0, 10.0, 1.88, 400)
-    assert len(time) == 400
-    assert node.max() == pytest.approx(1.88 + 0.04, abs=0.04)
-    assert node.min() == pytest.approx(-0.04, abs=0.04)
-
-
 def synthetic_run(coil_sign=1.0):
     period = 0.1
     time = numpy.linspace(0, steady.CYCLES * period, 200001)

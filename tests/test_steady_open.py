@@ -4,11 +4,6 @@ import pytest
 import steady
 
 
-def test_open_output_balances_at_the_peak_of_each_half():
-    assert steady.doubler_balance(1.1, 50.0, None) == pytest.approx(2 * (1.1 - steady.THRESHOLD_VOLTS), abs=1e-3)
-    assert steady.doubler_balance(1.1, 50.0, None) > steady.doubler_balance(1.1, 50.0) + 0.1
-
-
 def open_run(frequency=50.0, rail_slope=0.01):
     period = 1 / frequency
     time = numpy.linspace(0, steady.CYCLES * period, 20001)
