@@ -4,7 +4,7 @@ SCHEMATICS := $(wildcard xschem/*.sch)
 NETLISTS := $(patsubst xschem/%.sch,build/xschem/%.spice,$(SCHEMATICS))
 
 .PHONY: all setup netlists layout model steady test clean records r1-ff r3 step crossings clamp start-heavy \
-	model-sweep model-temperature model-check plots
+	model-sweep model-temperature model-check r6 plots
 
 all: netlists layout model
 
@@ -73,7 +73,7 @@ build/layout/hs_diode.gds: layout/hs_diode.tcl
 	@test -s $@
 
 # runs recorded outside CI
-records: r1-ff r3 step crossings clamp start-heavy model-sweep model-temperature model-check
+records: r1-ff r3 step crossings clamp start-heavy model-sweep model-temperature model-check r6
 
 RUNS := build/runs
 comma := ,
@@ -150,6 +150,14 @@ model-check:
 	$(call record,signoff sim signoff/icerect.toml steady $(CHECK_POINT) --at load=160000 -j 1,$(RUNS)/model-check/load160k)
 	$(call record,signoff sim signoff/icerect.toml steady $(RAIL_POINT) -j 1,$(RUNS)/model-check/rail)
 	python3 bench/records_summary.py model-check --csv doc/model_check.csv $(addprefix $(RUNS)/model-check/,freq30 load160k rail) > $(RUNS)/model-check.md
+
+# the steady run at ff and 1.1 V peak with the pump and rail precharge moved 0.2 V either way from the model's state
+R6_POINT := --corner ff --at vdd=1.1 --at temp=70 --at open=0
+r6:
+	$(call record,signoff sim signoff/icerect.toml steady $(R6_POINT) -j 1,$(RUNS)/r6/plain)
+	$(call record,signoff sim signoff/icerect.toml steady $(R6_POINT) --at pump_offset=0.2 -j 1,$(RUNS)/r6/plus)
+	$(call record,signoff sim signoff/icerect.toml steady $(R6_POINT) --at pump_offset=-0.2 -j 1,$(RUNS)/r6/minus)
+	python3 bench/records_summary.py model-check $(addprefix $(RUNS)/r6/,plain plus minus) > $(RUNS)/r6.md
 
 # pictures for the datasheet, from the runs above and from a steady run and a cold start at typical
 plots:
