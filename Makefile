@@ -153,11 +153,18 @@ model-check:
 
 # the steady run at ff and 1.1 V peak with the pump and rail precharge moved 0.2 V either way from the model's state
 R6_POINT := --corner ff --at vdd=1.1 --at temp=70 --at open=0
-r6:
-	$(call record,signoff sim signoff/icerect.toml steady $(R6_POINT) -j 1,$(RUNS)/r6/plain)
-	$(call record,signoff sim signoff/icerect.toml steady $(R6_POINT) --at pump_offset=0.2 -j 1,$(RUNS)/r6/plus)
-	$(call record,signoff sim signoff/icerect.toml steady $(R6_POINT) --at pump_offset=-0.2 -j 1,$(RUNS)/r6/minus)
+R6_OFFSET_plain := 0
+R6_OFFSET_plus := 0.2
+R6_OFFSET_minus := -0.2
+R6_RUNS := $(addprefix r6-,plain plus minus)
+.PHONY: $(R6_RUNS)
+
+r6: $(R6_RUNS)
 	python3 bench/records_summary.py model-check $(addprefix $(RUNS)/r6/,plain plus minus) > $(RUNS)/r6.md
+
+# make -j3 r6 runs the three side by side
+$(R6_RUNS): r6-%:
+	$(call record,signoff sim signoff/icerect.toml steady $(R6_POINT) --at pump_offset=$(R6_OFFSET_$*) -j 1,$(RUNS)/r6/$*)
 
 # pictures for the datasheet, from the runs above and from a steady run and a cold start at typical
 plots:
