@@ -390,6 +390,9 @@ def sweep_rows(folders):
 def sweep_breaks(row):
     if row.get("status") != "settled":
         return []
+    missing = [name for name in ("peak", "vaux_max_v", "vout_mean_v") if row.get(name) in (None, "")]
+    if missing:
+        raise ValueError(f"a settled point has no {', '.join(missing)}")
     named = []
     peak = float(row["peak"])
     high = abs(peak - HIGH_PEAK_V) < 1e-6

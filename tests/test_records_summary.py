@@ -162,3 +162,52 @@ def test_clamp_reports_a_failed_point_and_a_missing_header(tmp_path):
     assert clamp_row(lines, "ff_hot")[-1].startswith("failed: ngspice failed")
     assert clamp_row(lines, "bare")[-1] == "no header"
     assert logs[0]["status"] == 1
+
+
+def sweep_point(**changes):
+    row = {"process": "ss", "peak": "1.1", "temp": "0", "frequency_hz": "50", "load": "40000", "status": "settled",
+           "vaux_max_v": "3.2", "vout_mean_v": "2.0", "reverse_hs_pct": "0.5", "reverse_ls_pct": "0.2"}
+    row.update(changes)
+    return row
+
+
+def test_sweep_names_each_limit_it_breaks():
+    assert records_summary.sweep_breaks(sweep_point()) == []
+    assert records_summary.sweep_breaks(sweep_point(vaux_max_v="3.31")) == ["rail above 3.3 V"]
+    assert records_summary.sweep_breaks(sweep_point(reverse_hs_pct="1.2")) == ["reverse share hs above 1%"]
+    assert records_summary.sweep_breaks(sweep_point(reverse_ls_pct="2")) == ["reverse share ls above 1%"]
+
+
+def test_sweep_reverse_share_counts_only_at_the_top_of_the_band():
+    assert records_summary.sweep_breaks(sweep_point(peak="0.9", reverse_hs_pct="1.5")) == []
+
+
+def test_sweep_output_counts_only_at_40_kohm_and_the_own_peak():
+    assert records_summary.sweep_breaks(sweep_point(peak="0.9", vout_mean_v="1.5")) == ["VOUT below 1.55 V"]
+    assert records_summary.sweep_breaks(sweep_point(peak="0.9", load="10000", vout_mean_v="1.5")) == []
+    assert records_summary.sweep_breaks(sweep_point(process="tt", peak="0.9", vout_mean_v="1.5")) == []
+
+
+def test_sweep_failed_point_is_kept_without_figures(tmp_path):
+    point = tmp_path / "run" / "spec" / "model_sweep" / "ss"
+    point.mkdir(parents=True)
+    (point / "header.spice").write_text(".lib x/cornerMOShv.lib mos_ss\n.temp 0\n.param vdd=0.9\n")
+    (point / "sweep.csv").write_text("frequency_hz,load,pce_pct,vout_mean_v,vaux_max_v,status\n"
+                                     "10,open,,,,failed: moved 3 mV\n10,40000,95,1.7,3.1,settled\n")
+    rows = records_summary.sweep_rows([tmp_path / "run"])
+    assert [row["status"] for row in rows] == ["failed: moved 3 mV", "settled"]
+    assert rows[0]["named"] == ""
+
+
+def test_sweep_folder_without_its_table_is_a_failed_point(tmp_path):
+    point = tmp_path / "run" / "spec" / "model_sweep" / "tt"
+    point.mkdir(parents=True)
+    rows = records_summary.sweep_rows([tmp_path / "run"])
+    assert rows[0]["status"].startswith("failed")
+
+
+def test_sweep_settled_point_without_its_figures_fails():
+    row = sweep_point()
+    del row["vaux_max_v"]
+    with pytest.raises(ValueError):
+        records_summary.sweep_breaks(row)
