@@ -143,13 +143,20 @@ model-temperature:
 	$(call record,signoff sim bench/records.toml model_temperature --corner tt$(comma)ss$(comma)ff --at vdd=1.1 --at temp=0$(comma)27$(comma)70 -j $(RECORD_JOBS),$(RUNS)/model-temperature)
 	python3 bench/records_summary.py model-sweep --csv doc/model_temperature.csv $(RUNS)/model-temperature > $(RUNS)/model-temperature.md
 
-# the transistors at two points of the model's sweep away from 10 Hz and 40 kOhm, and at the model's highest rail
-CHECK_POINT := --corner tt --at vdd=1.0 --at temp=27 --at open=0
-model-check:
-	$(call record,signoff sim signoff/icerect.toml steady $(CHECK_POINT) --at freq=30 -j 1,$(RUNS)/model-check/freq30)
-	$(call record,signoff sim signoff/icerect.toml steady $(CHECK_POINT) --at load=160000 -j 1,$(RUNS)/model-check/load160k)
-	$(call record,signoff sim signoff/icerect.toml steady $(RAIL_POINT) -j 1,$(RUNS)/model-check/rail)
-	python3 bench/records_summary.py model-check --csv doc/model_check.csv $(addprefix $(RUNS)/model-check/,freq30 load160k rail) > $(RUNS)/model-check.md
+# the transistors at two points of the model's sweep away from 10 Hz and 40 kOhm, and at the model's highest rail:
+# ff at 50 Hz, where the model's PCE falls most with frequency, tt at 160 kOhm, and ff, 70 C, 50 Hz, open
+CHECK_RUNS := $(addprefix model-check-,freq50 load160k rail)
+CHECK_freq50 := --corner ff --at vdd=1.1 --at temp=70 --at open=0 --at freq=50
+CHECK_load160k := --corner tt --at vdd=1.0 --at temp=27 --at open=0 --at load=160000
+CHECK_rail := --corner ff --at vdd=1.1 --at temp=70 --at open=1 --at freq=50
+.PHONY: $(CHECK_RUNS)
+
+model-check: $(CHECK_RUNS)
+	python3 bench/records_summary.py model-check --csv doc/model_check.csv $(addprefix $(RUNS)/model-check/,freq50 load160k rail) > $(RUNS)/model-check.md
+
+# make -j3 model-check runs the three side by side
+$(CHECK_RUNS): model-check-%:
+	$(call record,signoff sim signoff/icerect.toml steady $(CHECK_$*) -j 1,$(RUNS)/model-check/$*)
 
 # the steady run at ff and 1.1 V peak with the pump and rail precharge moved 0.2 V either way from the model's state
 R6_POINT := --corner ff --at vdd=1.1 --at temp=70 --at open=0

@@ -368,6 +368,21 @@ SWEEP_FIELDS = ("process", "temp", "peak", "frequency_hz", "load", "pce_pct", "v
                 "reverse_hs_pct", "reverse_ls_pct", "cpu_s", "status", "named")
 
 
+SWEEP_DIGITS = {"temp": "g", "peak": "g", "frequency_hz": "g", "pce_pct": ".2f", "vout_mean_v": ".3f", "vaux_max_v": ".4f",
+                "reverse_hs_pct": ".2g", "reverse_ls_pct": ".2g"}
+
+
+def shown(value, digits):
+    """A table entry: a number in the given format, anything else as it is; nan (no figure) stays empty."""
+    if digits is None:
+        return str(value)
+    try:
+        number = float(value)
+    except (TypeError, ValueError):
+        return str(value)
+    return "" if math.isnan(number) else format(number, digits)
+
+
 def sweep_rows(folders):
     """Every point of the model's sweeps, with the corner each was run at and the limits it breaks."""
     rows = []
@@ -415,11 +430,11 @@ def model_sweep(folders, configuration, table=None):
     lines = ["| Process | Temp (C) | Peak (V) | Freq (Hz) | Load (Ohm) | PCE (%) | VOUT (V) | Highest VAUX (V) "
              "| Reverse hs (%) | Reverse ls (%) | Status |", "|---|---|---|---|---|---|---|---|---|---|---|"]
     for row in rows:
-        values = [row.get(name, "") for name in SWEEP_FIELDS]
         status = row.get("status", "")
         if row.get("named"):
             status += f", {row['named']}"
-        lines.append("| " + " | ".join(str(value) for value in values[:10]) + f" | {status} |")
+        values = [shown(row.get(name, ""), SWEEP_DIGITS.get(name)) for name in SWEEP_FIELDS[:10]]
+        lines.append("| " + " | ".join(values) + f" | {status} |")
     if table:
         with open(table, "w", newline="") as stream:
             for log in logs:
