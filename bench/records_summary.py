@@ -423,6 +423,12 @@ def sweep_breaks(row):
     return named
 
 
+def table_heading(stream, kind, logs):
+    stream.write(f"# written by bench/records_summary.py {kind} from the runs below\n")
+    for log in logs:
+        stream.write(f"# {log['command'] or 'no command recorded'} (revision {log['revision'] or 'unknown'}, {state(log)})\n")
+
+
 def model_sweep(folders, configuration, table=None):
     """The model's sweeps as a Markdown table, and as CSV where asked, with every failed point kept."""
     logs = [run_log(folder) for folder in folders]
@@ -437,8 +443,7 @@ def model_sweep(folders, configuration, table=None):
         lines.append("| " + " | ".join(values) + f" | {status} |")
     if table:
         with open(table, "w", newline="") as stream:
-            for log in logs:
-                stream.write(f"# {log['command'] or 'no command recorded'} (revision {log['revision'] or 'unknown'}, {state(log)})\n")
+            table_heading(stream, "model-sweep", logs)
             writer = csv.DictWriter(stream, SWEEP_FIELDS, restval="", extrasaction="ignore")
             writer.writeheader()
             writer.writerows(rows)
@@ -467,8 +472,7 @@ def model_check(folders, configuration, table=None):
             lines.append(f"| {row['point']} | " + " | ".join(str(row[name]) for name in CHECK_FIGURES) + f" | {status} |")
     if table:
         with open(table, "w", newline="") as stream:
-            for log in logs:
-                stream.write(f"# {log['command'] or 'no command recorded'} (revision {log['revision'] or 'unknown'}, {state(log)})\n")
+            table_heading(stream, "model-check", logs)
             writer = csv.DictWriter(stream, ("point", *CHECK_FIGURES, "status"))
             writer.writeheader()
             writer.writerows(rows)

@@ -49,3 +49,9 @@ Each note gives what went wrong, its cause and the fix. The runs behind each one
 - A run of the amplitude step started with uic wrote its first point at 10 ns, and the bench refused to read the first cycle. The first cycle is read from the first point of the run.
 - DC sweeps and operating points of the clamp landed on wrong states at some corners and mismatch samples (gmin and source stepping failed, or a state with VREF 0.5 V off). clamp_loop finds both points on one sweep from 3.0 V with node guesses, sets its levels by alterparam and reset, and allows 500 Newton iterations.
 - xschem exits with status 10 when its netlister finds a problem while still writing a netlist. The Makefile lets that status fail the build.
+
+## model
+
+- The first hysteresis let the threshold follow the held decision in proportion, so the threshold moved while the switch was opening and the model opened at 8.89 mV on the deck's ramp where its parameters gave 7.5 mV. The threshold now steps to von only once the held decision has fallen to a quarter, past the half-conductance point.
+- With both switches open, VIN and the pump nodes floated on pS and the model's runs stopped with a too-small time step at the coil. The model holds 10 pF from VIN to VSS, far below the pin's real capacitance.
+- The characterisation's idle run, copied from steady's 20 ms run, ended before the clamp's reference had started at ss, 0 C, so the rail current held no clamp current and the rest of the rail load read -13.9 nA. The idle run lasts 0.5 s and is refused when the rail draws less than VCTL and the clamp together.
