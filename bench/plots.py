@@ -87,13 +87,17 @@ def sweep(rows, checks, out):
             by_load.plot([1e-3 * load for load, _ in loads], [pce for _, pce in loads], marker="o", label=case)
         if frequencies:
             by_frequency.plot(*zip(*frequencies), marker="o", label=case)
+    # the transistor checks: ff, 1.1 V, 70 C at 50 Hz and tt, 1.0 V at 160 kOhm
     for check in checks:
         transistor = number(check.get("pce_pct"))
         if not math.isfinite(transistor):
             continue
-        axis, position = (by_frequency, 30.0) if "freq30" in check["point"] else (by_load, 160.0)
-        axis.plot([position], [transistor], marker="x", color="black", markersize=9, linestyle="none",
-                  label="transistors, tt 1.0 V")
+        if check["point"].startswith("freq50/"):
+            by_frequency.plot([50.0], [transistor], marker="x", color="black", markersize=9, linestyle="none",
+                              label="transistors")
+        elif check["point"].startswith("load160k/"):
+            by_load.plot([160.0], [transistor], marker="x", color="black", markersize=9, linestyle="none",
+                         label="transistors")
     by_load.set_xscale("log")
     by_load.set_xlabel("load (kOhm), 10 Hz")
     by_load.set_ylabel("PCE (%)")
@@ -102,7 +106,7 @@ def sweep(rows, checks, out):
     save(figure, out / "pce_sweep.png")
 
 
-def rail(rows, temperatures, out):
+def rail(rows, temperatures, checks, out):
     figure, (by_load, by_temperature) = plt.subplots(1, 2, figsize=SIZE, sharey=True)
     for case in sorted({case_label(row) for row in rows}):
         chosen = [row for row in rows if case_label(row) == case and row["status"] == "settled"
@@ -118,6 +122,11 @@ def rail(rows, temperatures, out):
             if points:
                 by_temperature.plot(*zip(*points), linestyle=style, marker="o",
                                     label=f"{process} {'40 kOhm' if load != 'open' else 'open'}")
+    # the transistor check at the model's highest rail: ff, 70 C, 50 Hz, output open
+    for check in checks:
+        if check["point"].startswith("rail/") and math.isfinite(number(check.get("vaux_max_v"))):
+            by_temperature.plot([70.0], [number(check["vaux_max_v"])], marker="x", color="black", markersize=9,
+                                linestyle="none", label="transistors, ff open")
     for axis in (by_load, by_temperature):
         axis.axhline(RAIL_LIMIT_V, color="red", linewidth=0.8)
     by_load.set_xscale("log")
@@ -194,7 +203,8 @@ def main():
     options.out.mkdir(parents=True, exist_ok=True)
     steady_cycle(options.steady, options.out)
     sweep(table(ROOT / "doc" / "model_sweep.csv"), table(ROOT / "doc" / "model_check.csv"), options.out)
-    rail(table(ROOT / "doc" / "model_sweep.csv"), table(ROOT / "doc" / "model_temperature.csv"), options.out)
+    rail(table(ROOT / "doc" / "model_sweep.csv"), table(ROOT / "doc" / "model_temperature.csv"),
+         table(ROOT / "doc" / "model_check.csv"), options.out)
     thresholds(options.runs / "r3", options.out)
     cold_start(options.cold, options.out)
     layout(options.gds, options.out)

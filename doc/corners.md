@@ -10,12 +10,15 @@ icerect is signed off at the three corners of `signoff/icerect.limits.toml`, whe
 
 The runs in this document take the circuit beyond those points, once each and outside CI. They are the cold start at ff with the lowest peak (finding R1 of the design review), 300 mismatch samples of each comparator's turn-off threshold at ss and ff (R3), an amplitude step from 0.9 to 1.1 V peak at ss (R5), the short block benches at four crossings of the specification's ranges, the rail clamp at every process at both ends of the temperature range (D1), and a start at ss into 20 kOhm (D5). hs_diode is simulated from its extracted layout in every run, and pump, bias and ls_diode from their schematics. No circuit was changed for them.
 
-r1-ff and step were made with the pump's earlier clamp, a stack of seven diode-connected PMOS, and have not been repeated with the present clamp (records_old_clamp in `signoff/pending`). r3 involves no pump.
+r1-ff and step were made with the pump's earlier clamp, a stack of seven diode-connected PMOS, and have not been repeated with the present clamp (records_old_clamp in `signoff/pending`). r3 involves no pump. r3 was repeated on revision 44f937d, whose threshold circuits and decks are those of the final revision, and the earlier run on 54ae89d is replaced here.
 
 | Run | Revision | Result |
 |---|---|---|
 | r1-ff | 54ae89d | VOUT reaches 1.3 V after 0.376 s (limit 1 s). The longer start runs to its end at 1.5 s and meets start_fallback (0 mV), start_reverse_hs (0.111 %) and start_reverse_ls (0.00016 %). |
-| r3 | 54ae89d | All 2400 rail cases gave a value, 20 of them on a second attempt at 1.5 us. Every value lies inside 0 to 20 mV. At ss, 12 COMP_1 values (least 2.37 mV) and 5 COMP_2 values (least 2.45 mV) lie below the 3 mV aim. |
+| r3 | 44f937d | All 2400 rail cases gave a value, 20 of them on a second attempt at a shorter step. Every value lies inside 0 to 20 mV. At ss, 7 COMP_1 values (least 2.45 mV) lie below the 3 mV aim, and every COMP_2 value lies inside 3 to 17 mV. |
+| model-sweep, model-temperature | 4d00165, 55de5df | All 81 points of the model settled. No point has a rail above 3.3 V, a reverse share above 1% at 1.1 V peak, or VOUT below 1.55 V at 40 kOhm and its own peak. |
+| model-check | 9a3e382 | The transistors at ff, 70 C, 1.1 V, 50 Hz give 92.10% against the model's 91.93%, at tt, 160 kOhm 95.96% against 96.04%, and at ff, 70 C, 50 Hz, open a highest VAUX of 3.250 V against the model's 3.224 V. |
+| r6 | 55de5df | Moving the pump and rail precharge by +0.2 and -0.2 V at ff, 1.1 V moves PCE by -0.0004 and +0.022 pp and the highest VAUX by +0.1 and -0.3 mV. |
 | step | 0446d60 | VAUX stays at least 0.494 V above VOUT, the worst reverse share is 3.7e-5 %, and VAUX reaches 2.995 V. The run passed on its fourth attempt, started from the idle state with uic at a 4 us maximum step. |
 | crossings | 14bac9c | Every judged row is met at all four crossings but the stretch row clamp_start_draw at ff_low (35.9 nA against 30 nA), and every bench gave its values. |
 
@@ -23,7 +26,7 @@ The records were made from a clean clone of each revision, with no uncommitted c
 
 ## Running the records
 
-Every run is a make target, and `make records` runs all four. A target fails when any of its signoff runs failed, so `make -k records` is needed to carry on past one. RECORD_JOBS (default 3) sets the ngspice runs of r3 side by side. The records above were made with `make -k -j4 records RECORD_JOBS=5`, and crossings and step were run again alone with `make crossings` and `make step`.
+Every run is a make target, and `make records` runs them all. A target fails when any of its signoff runs failed, so `make -k records` is needed to carry on past one. RECORD_JOBS (default 3) sets the ngspice runs of r3 side by side. The records above were made with `make -k -j4 records RECORD_JOBS=5`, and crossings and step were run again alone with `make crossings` and `make step`.
 
 | Target | Runs | Configuration | Cores | Summary |
 |---|---|---|---|---|
@@ -33,6 +36,10 @@ Every run is a make target, and `make records` runs all four. A target fails whe
 | crossings | nine block benches at each of four crossing corners | bench/records.toml | 2 | build/runs/crossings.md |
 | clamp | steady at 1.1 V peak and 50 Hz for tt, ss and ff at 0 and 70 C, 40 kOhm and open, then steady at each corner's own point | signoff/icerect.toml | RECORD_JOBS, then 1 | build/runs/clamp.md |
 | start-heavy | cold_start at ss, 0.9 V, 20 kOhm, settle=1 | signoff/icerect.toml | 1 | build/runs/start-heavy.md |
+| model-sweep | model_sweep at tt, ss and ff at their own peaks and at 1.1 V, and at ss, 70 C, 1.1 V | bench/records.toml | RECORD_JOBS | build/runs/model-sweep.md, doc/model_sweep.csv |
+| model-temperature | model_temperature at tt, ss and ff, 1.1 V, 0, 27 and 70 C | bench/records.toml | RECORD_JOBS | build/runs/model-temperature.md, doc/model_temperature.csv |
+| model-check | steady at three points of the sweeps, one target each | signoff/icerect.toml | 1 each | build/runs/model-check.md, doc/model_check.csv |
+| r6 | steady at ff, 1.1 V with the precharge offset 0, +0.2 and -0.2 V, one target each | signoff/icerect.toml | 1 each | build/runs/r6.md |
 
 Each signoff run writes its folder under `build/runs/` and, beside it, a log (`FOLDER.log`) and the work tree's uncommitted diff (`FOLDER.diff`). The log holds the make target, the command, the revision from `git rev-parse --short HEAD`, the files changed in the work tree, signoff's own output and its exit status. `bench/records_summary.py` reads these and writes the summary named in the table, from which the tables below are copied.
 
@@ -98,40 +105,22 @@ At ff and 70 C, READY rises at VCTL = 0.54 V, and the high side turns on first, 
     signoff sim signoff/icerect.toml threshold_ls --corner ss --samples 300 --seed 1 -j 5 --out build/runs/r3/threshold_ls.ss
     signoff sim signoff/icerect.toml threshold_ls --corner ff --samples 300 --seed 1 -j 5 --out build/runs/r3/threshold_ls.ff
 
-Revision 54ae89d, every run exited with status 0. Seed 1 gives the samples 10001 to 10300. threshold_hs ran on the extracted hs_diode. Each sample prints two values, one with VCTL at VOUT + 0.3 V (low rail) and one at the settled rail 3.5 vdd - 0.65 V (steady rail). `bench/threshold.py` runs a rail case again at 1.5 us and then 1 us when ngspice stops it at the 2 us maximum step. Sigma is the sample standard deviation.
+Revision 44f937d, every run exited with status 0, from a clean clone with `make r3 RECORD_JOBS=4` at nice 19 while other runs shared the machine. Seed 1 gives the samples 10001 to 10300. threshold_hs ran on the extracted hs_diode. Each sample prints two values, one with VCTL at VOUT + 0.3 V (low rail) and one at the settled rail 3.5 vdd - 0.65 V (steady rail). `bench/threshold.py` runs a rail case again at 1.5 us and then 1 us when ngspice stops it at the 2 us maximum step. Sigma is the sample standard deviation.
 
 | Bench | Corner | Values | No value | Least (mV) | Greatest (mV) | Mean (mV) | Sigma (mV) | Outside 3 to 17 mV | signoff |
 |---|---|---|---|---|---|---|---|---|---|
-| threshold_hs | ss | 600 | 0 | 2.37 | 8.00 | 5.45 | 1.014 | 12 | met |
-| threshold_hs | ff | 600 | 0 | 7.43 | 12.72 | 10.17 | 0.943 | 0 | met |
-| threshold_ls | ss | 600 | 0 | 2.45 | 9.29 | 5.74 | 1.021 | 5 | met |
-| threshold_ls | ff | 600 | 0 | 7.38 | 13.17 | 10.11 | 0.892 | 0 | met |
+| threshold_hs | ss | 600 | 0 | 2.45 | 8.35 | 5.42 | 1.017 | 7 | met |
+| threshold_hs | ff | 600 | 0 | 7.51 | 12.71 | 10.16 | 0.943 | 0 | met |
+| threshold_ls | ss | 600 | 0 | 3.02 | 8.11 | 5.80 | 0.913 | 0 | met |
+| threshold_ls | ff | 600 | 0 | 7.70 | 12.10 | 10.17 | 0.798 | 0 | met |
 
-The aim is every sample at least 3 mV inside both edges of the 0 to 20 mV window. Both comparators miss it at ss and meet it at ff. Every value still meets the locked row.
+The aim is every sample at least 3 mV inside both edges of the 0 to 20 mV window. COMP_1 misses it at ss, and COMP_2 meets it at both corners. Every value meets the locked row. The values below 3 mV are those of COMP_1 at ss: 10193 (steady 2.446, low 2.763 mV), 10138 (steady 2.456, low 2.804 mV), 10014 (steady 2.491, low 2.969 mV) and 10277 (steady 2.705 mV).
 
-| Bench | Sample | Rail | Threshold (mV) |
-|---|---|---|---|
-| threshold_hs | 10138 | steady | 2.368 |
-| threshold_hs | 10109 | steady | 2.406 |
-| threshold_hs | 10223 | steady | 2.459 |
-| threshold_hs | 10090 | steady | 2.646 |
-| threshold_hs | 10138 | low | 2.718 |
-| threshold_hs | 10193 | steady | 2.725 |
-| threshold_hs | 10109 | low | 2.871 |
-| threshold_hs | 10223 | low | 2.888 |
-| threshold_hs | 10014 | steady | 2.898 |
-| threshold_hs | 10137 | steady | 2.927 |
-| threshold_hs | 10090 | low | 2.951 |
-| threshold_hs | 10056 | steady | 2.968 |
-| threshold_ls | 10204 | steady | 2.451 |
-| threshold_ls | 10129 | steady | 2.548 |
-| threshold_ls | 10098 | steady | 2.696 |
-| threshold_ls | 10204 | low | 2.967 |
-| threshold_ls | 10129 | low | 2.971 |
+At ss the COMP_1 mean lies 2.4 sigma above 3 mV and the COMP_2 mean 3.1 sigma. The centres sit 4.7 mV (COMP_1) and 4.4 mV (COMP_2) lower at ss than at ff, against the 3 mV budget of the threshold centre.
 
-At ss the COMP_1 mean lies 2.4 sigma above 3 mV and the COMP_2 mean 2.7 sigma. Both centres sit 4.4 to 4.7 mV lower at ss than at ff, against the 3 mV budget of the threshold centre. COMP_1's mean at ss fell from 6.47 mV on revision 0e2940d (schematic) to 5.45 mV on the extracted core with its input-range hold.
+The per-sample values differ from those of the earlier run on 54ae89d (there 12 COMP_1 and 5 COMP_2 values at ss lay below 3 mV), while the statistics agree within 0.1 mV in mean and sigma. The redrawn schematics of revision 2404ea1 have the same devices in another order, which hands the mismatch draws of each sample to other devices. This is an explanation that was not checked by a run.
 
-Twenty rail cases stopped in ngspice at 2 us and gave their value on the second attempt, at 1.5 us. Three at ss and ten at ff are COMP_1's, two at ss and five at ff are COMP_2's. All but two stopped between 3.09 and 3.55 ms, near the turn-off crossing, and the other two at 0.04 and 0.39 ms. `build/runs/r3.md` lists them.
+Twenty rail cases stopped in ngspice at 2 us and gave their value on a second attempt: twelve of COMP_1 and eight of COMP_2, all at ff. All but one stopped between 3.07 and 3.25 ms, near the turn-off crossing, and the other at 0.60 ms. `build/runs/r3.md` lists them.
 
 ## Amplitude step from 0.9 to 1.1 V peak at ss (R5)
 
@@ -286,12 +275,65 @@ Revision eb559e9, clean clone, 478 s of CPU.
 
 The open cycle is the fifth, which carried 6e-6 pC forward and 156 pC in reverse, so its per-cycle share read 2.55e9% before open cycles were counted apart. VOUT falls 8.88 mV in it, 1.1 mV inside the 10 mV of start_fallback.
 
+## The model against load, frequency and temperature
+
+    make model-sweep
+    signoff sim bench/records.toml model_sweep --corner tt,ss,ff -j 3 --out build/runs/model-sweep/own
+    signoff sim bench/records.toml model_sweep --corner tt,ss,ff --at vdd=1.1 -j 3 --out build/runs/model-sweep/high
+    signoff sim bench/records.toml model_sweep --corner ss --at vdd=1.1 --at temp=70 -j 1 --out build/runs/model-sweep/hot
+    make model-temperature
+    signoff sim bench/records.toml model_temperature --corner tt,ss,ff --at vdd=1.1 --at temp=0,27,70 -j 3 --out build/runs/model-temperature
+
+Revisions 4d00165 (own peaks) and 55de5df (the rest), every run exited with status 0. The model_sweep bench characterises the blocks at its corner and peak, then runs the model to its steady state at 10, 20, 40, 80 and 160 kOhm and open at 10 Hz, and at 20, 30 and 50 Hz with 40 kOhm. model_temperature runs 50 Hz with 40 kOhm and open. Every point is in doc/model_sweep.csv and doc/model_temperature.csv, with the commands and revisions in their first lines. All 81 points settled (at most 0.1 mV of change in the last cycle), in 0.25 to 1.9 s of CPU each. The ff rows appear twice in doc/model_sweep.csv, because ff's own peak is 1.1 V.
+
+| Worst point | Where | Model |
+|---|---|---|
+| lowest PCE | ss, 70 C, 1.1 V, 10 Hz, 10 kOhm | 91.39% |
+| lowest PCE at 40 kOhm | ff, 70 C, 1.1 V, 50 Hz | 91.93% |
+| highest VAUX | ff, 70 C, 1.1 V, 50 Hz, open | 3.2236 V |
+| highest reverse share, high / low side | ss, 0 C, 1.1 V, 50 Hz, 40 kOhm | 0.644 / 0.289% |
+| lowest VOUT at 40 kOhm and the own peak | ss, 0 C, 0.9 V, 10 Hz | 1.660 V |
+
+No point has a rail above 3.3 V, a reverse share above 1% at 1.1 V peak, or VOUT below 1.55 V at 40 kOhm and its own peak, so the summary names none. VOUT falls below 1.55 V at 10 kOhm (1.446 V at ss, 0.9 V), which no row bounds.
+
+### Transistor checks
+
+    make -j3 model-check
+    signoff sim signoff/icerect.toml steady --corner ff --at vdd=1.1 --at temp=70 --at open=0 --at freq=50 -j 1 --out build/runs/model-check/freq50
+    signoff sim signoff/icerect.toml steady --corner tt --at vdd=1.0 --at temp=27 --at open=0 --at load=160000 -j 1 --out build/runs/model-check/load160k
+    signoff sim signoff/icerect.toml steady --corner ff --at vdd=1.1 --at temp=70 --at open=1 --at freq=50 -j 1 --out build/runs/model-check/rail
+
+Revision 9a3e382. Each run exited with status 1, because rows of the steady bench that its setting leaves unmeasured (the 50 Hz reverse rows at a 50 Hz-only point, the efficiency rows with the output open) read as missing. Every point printed its figures. The points are the sweep's lowest PCE at 40 kOhm, a load away from 40 kOhm, and the model's highest rail.
+
+| Point | PCE, transistors | PCE, model | Difference | Highest VAUX, transistors | Highest VAUX, model |
+|---|---|---|---|---|---|
+| ff, 70 C, 1.1 V, 50 Hz, 40 kOhm | 92.10% | 91.93% | -0.17 pp | 3.2390 V | 3.2236 V |
+| tt, 27 C, 1.0 V, 10 Hz, 160 kOhm | 95.96% | 96.04% | +0.08 pp | 3.0331 V | 3.0360 V |
+| ff, 70 C, 1.1 V, 50 Hz, open | | | | 3.2503 V | 3.2236 V |
+
+The model reads the highest rail 15 to 27 mV low at ff and 70 C, because its clamp answers at once while the transistor clamp's loop lets each pump pulse lift the rail a little. The CI run's 50 Hz point at ss, 1.1 V reads reverse shares of 0.895 and 0.493% on the transistors against the model's 0.644 and 0.289% from the sweep.
+
+### Pump precharge offset (R6)
+
+    make -j3 r6
+
+Revision 55de5df, steady at ff, 70 C, 1.1 V (10 and 50 Hz) with the pump and rail precharge moved from the model's state by 0, +0.2 and -0.2 V. Each run exited with status 0.
+
+| Offset | PCE | Highest VAUX | VAUX drift, 10 Hz |
+|---|---|---|---|
+| 0 | 95.3249% | 3.23900 V | 0.030 mV |
+| +0.2 V | 95.3245% | 3.23913 V | 0.021 mV |
+| -0.2 V | 95.3472% | 3.23866 V | 0.090 mV |
+
+PCE stays within 0.1 pp and the highest VAUX within 10 mV of the plain run, so the measured cycles do not depend on the pump precharge.
+
 ## Open items
 
 | Item | Run | State |
 |---|---|---|
-| 12 COMP_1 and 5 COMP_2 values at ss lie below 3 mV (least 2.37 mV) | r3 | the aim is missed, the locked rows are met; listed as R3_aim in `signoff/pending` |
+| 7 COMP_1 values at ss lie below 3 mV (least 2.45 mV) | r3 | the aim is missed, the locked rows are met; listed as R3_aim in `signoff/pending` |
 | the threshold centres move 4.4 to 4.7 mV from ss to ff | r3 | listed as threshold_centre in `signoff/pending` |
+| the model reads the highest rail up to 27 mV low and the 50 Hz reverse share about a third low | model-check, CI | stated in the datasheet's limits of the models |
 | VAUX has not settled ten cycles after the step | step | the highest VAUX after the step is a lower bound |
 | the highest rail at 70 C passes the 3.2 V aim (3.250 V at ff, open) | clamp | the 3.3 V rows are met; listed as clamp_rail_aim in `signoff/pending` |
 | r1-ff and step were made with the seven-PMOS clamp | r1-ff, step | not repeated; listed as records_old_clamp in `signoff/pending` |
