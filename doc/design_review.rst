@@ -65,11 +65,12 @@ Plan review
      - Any steady run. The pump's slowest mode keeps 35 to 43% of a VAUX precharge error through the
        measured cycles, and vaux_max_v reads 20 to 40 mV off near the 3.3 V limit.
      - costs margin on aux_max
-     - ``steady`` precharges P1, P2, P3 and VAUX from a settled run of the pump alone under the closed-form
-       coil waveform, counts the energy change of every external capacitor in PCE, and prints the VAUX
-       drift over the measured cycles.
-     - Row vaux_drift (at most 10 mV). The run with the pump precharge offset by +0.2 V and -0.2 V at ff,
-       1.1 V has not been made.
+     - ``steady`` runs the Verilog-A model, whose pump has its own diodes and clamp, to its steady state and
+       precharges P1, P2, P3 and VAUX from it, counts the energy change of every external capacitor in PCE,
+       and prints the VAUX drift over the measured cycles.
+     - Row vaux_drift (at most 10 mV, 0.03 to 0.99 mV in CI). ``make -j3 r6`` moves the pump precharge by
+       +0.2 V and -0.2 V at ff, 1.1 V: PCE moves by at most 0.022 pp and the highest VAUX by at most 0.3 mV
+       (doc/corners.md).
    * - R7
      - bias_start with the reference copy started by .ic on the same ramping supply. A bias whose start-up
        leg never injects gives leakage over leakage, a ratio near 1, and passes.

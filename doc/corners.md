@@ -10,16 +10,16 @@ icerect is signed off at the three corners of `signoff/icerect.limits.toml`, whe
 
 The runs in this document take the circuit beyond those points, once each and outside CI. They are the cold start at ff with the lowest peak (finding R1 of the design review), 300 mismatch samples of each comparator's turn-off threshold at ss and ff (R3), an amplitude step from 0.9 to 1.1 V peak at ss (R5), the short block benches at four crossings of the specification's ranges, the rail clamp at every process at both ends of the temperature range (D1), and a start at ss into 20 kOhm (D5). hs_diode is simulated from its extracted layout in every run, and pump, bias and ls_diode from their schematics. No circuit was changed for them.
 
-r1-ff and step were made with the pump's earlier clamp, a stack of seven diode-connected PMOS, and have not been repeated with the present clamp (records_old_clamp in `signoff/pending`). r3 involves no pump. r3 was repeated on revision 44f937d, whose threshold circuits and decks are those of the final revision, and the earlier run on 54ae89d is replaced here.
+r1-ff and step were repeated with the bandgap clamp on revision 1004a8e. r3 involves no pump. r3 was repeated on revision 44f937d, whose threshold circuits and decks are those of the final revision, and the earlier run on 54ae89d is replaced here.
 
 | Run | Revision | Result |
 |---|---|---|
-| r1-ff | 54ae89d | VOUT reaches 1.3 V after 0.376 s (limit 1 s). The longer start runs to its end at 1.5 s and meets start_fallback (0 mV), start_reverse_hs (0.111 %) and start_reverse_ls (0.00016 %). |
+| r1-ff | 1004a8e | VOUT reaches 1.3 V after 0.376 s (limit 1 s). The longer start runs to its end at 1.5 s and meets start_fallback (0 mV), start_reverse_hs (0.0078 %), start_reverse_ls (0.00016 %) and both idle-cycle rows. |
 | r3 | 44f937d | All 2400 rail cases gave a value, 20 of them on a second attempt at a shorter step. Every value lies inside 0 to 20 mV. At ss, 7 COMP_1 values (least 2.45 mV) lie below the 3 mV aim, and every COMP_2 value lies inside 3 to 17 mV. |
 | model-sweep, model-temperature | 4d00165, 55de5df | All 81 points of the model settled. No point has a rail above 3.3 V, a reverse share above 1% at 1.1 V peak, or VOUT below 1.55 V at 40 kOhm and its own peak. |
 | model-check | 9a3e382 | The transistors at ff, 70 C, 1.1 V, 50 Hz give 92.10% against the model's 91.93%, at tt, 160 kOhm 95.96% against 96.04%, and at ff, 70 C, 50 Hz, open a highest VAUX of 3.250 V against the model's 3.224 V. |
 | r6 | 55de5df | Moving the pump and rail precharge by +0.2 and -0.2 V at ff, 1.1 V moves PCE by -0.0004 and +0.022 pp and the highest VAUX by +0.1 and -0.3 mV. |
-| step | 0446d60 | VAUX stays at least 0.494 V above VOUT, the worst reverse share is 3.7e-5 %, and VAUX reaches 2.995 V. The run passed on its fourth attempt, started from the idle state with uic at a 4 us maximum step. |
+| step | 1004a8e | VAUX stays at least 0.469 V above VOUT, the worst reverse share is 3.4e-5 %, and VAUX reaches 2.977 V. The run passed on its second attempt, started from the idle state with uic at a 7 us maximum step. |
 | crossings | 14bac9c | Every judged row is met at all four crossings but the stretch row clamp_start_draw at ff_low (35.9 nA against 30 nA), and every bench gave its values. |
 
 The records were made from a clean clone of each revision, with no uncommitted change (the summaries list none). Revision 54ae89d holds the 40u x 40u READY capacitor. Revision 2404ea1 adds the redrawn schematics of bias, comp_p, pump and switch_ls, whose netlists are unchanged, and the ron deck that reads the switches after 2.7 ms. The first crossings run, on 54ae89d, read the switches at 1.2 to 1.5 ms, before READY had risen at ss_high (ron_hs 1065 Ohm), and stopped in ngspice at the READY edge at ff_low. It is kept in `build/runs/crossings.54ae89d.md` of that clone and is not used here.
@@ -52,7 +52,7 @@ Note that `signoff sim --corner` replaces the corners of every row that it runs.
     make r1-ff
     signoff sim signoff/icerect.toml cold_start --corner ff --at vdd=0.9 -j 2 --out build/runs/r1-ff
 
-Revision 54ae89d, exit status 0. `--at vdd=0.9` is merged into every cold_start row, so signoff ran two points. The point ff_vdd_0.9 serves cold_start and cold_start_stretch and stops at the 1.3 V crossing. The point ff_settle_1_vdd_0.9 serves start_fallback, start_reverse_hs and start_reverse_ls, whose own `at` holds settle = 1. It runs a cycle at a time and ends three whole cycles after VAUX has risen 0.3 V above VOUT.
+Revision 1004a8e, with the bandgap clamp, exit status 0, from a clean clone beside one other record run. `--at vdd=0.9` is merged into every cold_start row, so signoff ran two points. The point ff_vdd_0.9 serves cold_start and cold_start_stretch and stops at the 1.3 V crossing. The point ff_settle_1_vdd_0.9 serves the start rows whose own `at` holds settle = 1. It runs a cycle at a time and ends three whole cycles after VAUX has risen 0.3 V above VOUT.
 
 | Figure | Start to 1.3 V | Longer start |
 |---|---|---|
@@ -61,29 +61,30 @@ Revision 54ae89d, exit status 0. `--at vdd=0.9` is merged into every cold_start 
 | VCTL at READY | 0.537 V | 0.537 V |
 | VCTL at the first high-side turn-on | 0.537 V | 0.537 V |
 | VCTL at the first low-side turn-on | 0.820 V | 0.820 V |
-| reverse charge before 1.3 V, high side, share of forward | 0.0027 % | 0.0025 % |
+| reverse charge before 1.3 V, high side, share of forward | 0.0027 % | 0.0026 % |
 | reverse charge before 1.3 V, low side, share of forward | 0.00004 % | 0.00009 % |
-| VAUX 0.3 V above VOUT from | | 1.103 s |
+| cycles after READY with the high side closed / open | | 12 / 1 |
+| VAUX 0.3 V above VOUT from | | 1.107 s |
 | end of the run | 0.4 s (4 cycles) | 1.5 s (15 cycles) |
-| CPU time | 211 s | 780 s |
+| CPU time | 86 s | 377 s |
 
 | Cycle | VOUT (V) | VAUX (V) |
 |---|---|---|
 | 1 | 0.5462 | 0.2758 |
-| 2 | 0.7438 | 0.5604 |
-| 3 | 1.2547 | 0.8187 |
-| 4 | 1.3021 | 1.0843 |
-| 5 | 1.3510 | 1.2866 |
-| 6 | 1.4679 | 1.4433 |
-| 7 | 1.6350 | 1.5680 |
-| 8 | 1.6455 | 1.6805 |
-| 9 | 1.6478 | 1.7803 |
-| 10 | 1.6491 | 1.8687 |
-| 11 | 1.6500 | 1.9467 |
-| 12 | 1.6507 | 2.0152 |
-| 13 | 1.6513 | 2.0750 |
-| 14 | 1.6517 | 2.1271 |
-| 15 | 1.6521 | 2.1721 |
+| 2 | 0.7438 | 0.5606 |
+| 3 | 1.2549 | 0.8190 |
+| 4 | 1.3023 | 1.0850 |
+| 5 | 1.3510 | 1.2840 |
+| 6 | 1.4647 | 1.4371 |
+| 7 | 1.6347 | 1.5593 |
+| 8 | 1.6454 | 1.6705 |
+| 9 | 1.6477 | 1.7704 |
+| 10 | 1.6490 | 1.8600 |
+| 11 | 1.6499 | 1.9406 |
+| 12 | 1.6507 | 2.0131 |
+| 13 | 1.6513 | 2.0782 |
+| 14 | 1.6518 | 2.1367 |
+| 15 | 1.6522 | 2.1893 |
 
 The values are those at the end of each cycle. The first four cycles are common to both points.
 
@@ -92,10 +93,12 @@ The values are those at the end of each cycle. The first four cycles are common 
 | cold_start | at most 1 s | 0.3756 s | met |
 | cold_start_stretch | at most 1 s | 0.3756 s | met (stretch) |
 | start_fallback | at most 10 mV | 0 mV | met |
-| start_reverse_hs | at most 1 % | 0.111 % | met |
+| start_reverse_hs | at most 1 % | 0.0078 % | met |
 | start_reverse_ls | at most 1 % | 0.00016 % | met |
+| start_reverse_idle_hs | at most 1 % | 0.0061 % | met |
+| start_reverse_idle_ls | at most 1 % | 0 % | met |
 
-At ff and 70 C, READY rises at VCTL = 0.54 V, and the high side turns on first, at READY itself, while the low side follows at 0.82 V. This is the reverse of the order budgeted at ss. VOUT passes 1.3 V in the fourth cycle. COMP_1's input-range hold keeps the high side off while VOUT is above VCTL, so VOUT no longer runs 0.67 V ahead of the rail as it did on revision 0e2940d. It rises with VAUX and stops at about 1.65 V once VAUX passes it in cycle 8. The output never falls from one cycle end to the next. The 0.111 % of high-side reverse charge after READY is the largest per-cycle share, against the 1 % of the row.
+At ff and 70 C, READY rises at VCTL = 0.54 V, and the high side turns on first, at READY itself, while the low side follows at 0.82 V. This is the reverse of the order budgeted at ss. VOUT passes 1.3 V in the fourth cycle. COMP_1's input-range hold keeps the high side off while VOUT is above VCTL, so VOUT rises with VAUX and stops at about 1.65 V once VAUX passes it in cycle 8. The output never falls from one cycle end to the next. The earlier run on revision 54ae89d, with the seven-PMOS clamp, gave the same start time, cycle-end VOUT within 3.2 mV, and VAUX within 10 mV up to cycle 14 and 17 mV lower at cycle 15. Its start_reverse_hs read 0.111 %. Since revision 305a956 the bench counts the cycles after READY in which a switch stays open apart from the closed ones.
 
 ## Threshold spread, 300 samples at ss and ff (R3)
 
@@ -127,40 +130,38 @@ Twenty rail cases stopped in ngspice at 2 us and gave their value on a second at
     make step
     signoff sim bench/records.toml amplitude_step --corner ss -j 1 --out build/runs/step
 
-Revision 0446d60, exit status 0, with the extracted hs_diode. The attempts at 10 and 5 us stopped in ngspice and the one at 7 us fell back to a transient operating point, so the fourth, at 4 us, started from the idle state with uic and ran to its end in 1259 s of CPU. Cycle -2 therefore begins from the precharge with the switches still settling, and its reverse share is not a steady figure. The first repeat, on revision 54ae89d, also reached its fourth attempt, but the bench then refused to read the first cycle from zero (doc/failures.md). The run on revision 0e2940d, on the schematic, is described below for its method.
+Revision 1004a8e, with the bandgap clamp and the model's precharge, exit status 0, with the extracted hs_diode, from a clean clone beside one other record run. The first attempt, at 10 us, fell back to a transient operating point, so the second, at 7 us, started from the idle state with uic and ran to its end in 390 s of CPU.
 
-Revision 0e2940d, exit status 0. The command bench `bench/amplitude_step.py` imports `bench/steady.py`. It settles the output, the pump capacitors and the idle state for the corner's 0.9 V peak with `doubler_balance`, `load_current` and `pump_precharge`, twice, as the steady bench does. It then takes the deck from `steady_deck` and changes three lines: the title, a second source `vstep` of 0.2 V at 10 Hz with a delay of 0.3 s in series with the harvester's EMF, and a stop time of 1.3 s. The step therefore falls on a rising zero crossing of the EMF after three cycles at 0.9 V, and ten cycles at 1.1 V follow. The charges are split at the VOUT and PGND pin ammeters with `measure.metrics.split_charge`, as in steady. Like steady, the bench retries with maximum steps of 10, 7 and 5 us. Its [[bench]] entry lists the four cells pump, bias, hs_diode and ls_diode and allows 90 minutes. At the time, `bench/steady.py` held an uncommitted change to the print step of its idle-load run. It is kept in `build/runs/step.diff`, which was saved by hand shortly after the start. `bench/steady.py` has not changed since.
-
-On revision 0e2940d the first attempt, at 10 us, stopped at 0.518 s and the second, at 7 us, ran to the end in about 500 s of CPU. The table is from revision 0446d60.
+The command bench `bench/amplitude_step.py` characterises the blocks at the corner and runs the Verilog-A model to its steady state at the corner's 0.9 V peak, as the steady bench does. It then takes the deck from `steady_deck` and changes three lines: the title, a second source `vstep` of 0.2 V at 10 Hz with a delay of 0.3 s in series with the harvester's EMF, and a stop time of 1.3 s. The step therefore falls on a rising zero crossing of the EMF after three cycles at 0.9 V, and ten cycles at 1.1 V follow. The charges are split at the VOUT and PGND pin ammeters with `measure.metrics.split_charge`, as in steady. Like steady, the bench retries with maximum steps of 10, 7, 5 and 4 us. Its [[bench]] entry lists the four cells pump, bias, hs_diode and ls_diode and allows 90 minutes.
 
 Cycles are numbered from the step, so cycles -2 to 0 are the last at 0.9 V.
 
 | Cycle | Forward HS (uC) | Reverse HS (%) | Forward LS (uC) | Reverse LS (%) | Least VAUX - VOUT (V) | Highest VAUX (V) | VOUT at end (V) |
 |---|---|---|---|---|---|---|---|
-| -2 | 0.000 | start | 5.102 | 6.1e-7 | 0.836 | 2.509 | 1.596 |
-| -1 | 6.631 | 2.0e-5 | 4.143 | 2.1e-7 | 0.805 | 2.502 | 1.651 |
-| 0 | 4.366 | 3.0e-5 | 4.144 | 2.0e-7 | 0.802 | 2.504 | 1.655 |
-| 1 | 12.895 | 1.3e-5 | 13.247 | 1.9e-7 | 0.494 | 2.561 | 2.014 |
-| 2 | 5.465 | 2.4e-5 | 5.440 | 6.8e-7 | 0.537 | 2.661 | 2.030 |
-| 3 | 5.113 | 2.6e-5 | 5.119 | 5.0e-7 | 0.619 | 2.726 | 2.031 |
-| 4 | 5.090 | 3.4e-5 | 5.095 | 4.6e-7 | 0.683 | 2.779 | 2.032 |
-| 5 | 5.090 | 3.4e-5 | 5.092 | 4.2e-7 | 0.736 | 2.826 | 2.032 |
-| 6 | 5.090 | 3.4e-5 | 5.092 | 4.0e-7 | 0.779 | 2.867 | 2.032 |
-| 7 | 5.091 | 3.4e-5 | 5.092 | 3.7e-7 | 0.816 | 2.905 | 2.032 |
-| 8 | 5.091 | 3.7e-5 | 5.092 | 3.5e-7 | 0.849 | 2.938 | 2.032 |
-| 9 | 5.092 | 3.6e-5 | 5.092 | 2.9e-7 | 0.879 | 2.968 | 2.032 |
-| 10 | 5.092 | 3.2e-5 | 5.092 | 3.2e-7 | 0.907 | 2.995 | 2.032 |
+| -2 | 4.151 | 3.8e-5 | 4.129 | 5.0e-7 | 0.776 | 2.480 | 1.656 |
+| -1 | 4.149 | 3.1e-5 | 4.148 | 2.1e-7 | 0.776 | 2.480 | 1.656 |
+| 0 | 4.149 | 3.1e-5 | 4.149 | 1.3e-7 | 0.776 | 2.480 | 1.656 |
+| 1 | 12.871 | 1.1e-5 | 13.241 | 1.9e-7 | 0.469 | 2.538 | 2.013 |
+| 2 | 5.463 | 3.1e-5 | 5.444 | 6.9e-7 | 0.512 | 2.637 | 2.030 |
+| 3 | 5.113 | 3.3e-5 | 5.120 | 5.4e-7 | 0.594 | 2.703 | 2.031 |
+| 4 | 5.090 | 3.4e-5 | 5.095 | 4.8e-7 | 0.659 | 2.757 | 2.031 |
+| 5 | 5.089 | 3.4e-5 | 5.092 | 4.4e-7 | 0.712 | 2.804 | 2.032 |
+| 6 | 5.090 | 3.4e-5 | 5.092 | 3.4e-7 | 0.757 | 2.846 | 2.032 |
+| 7 | 5.091 | 3.4e-5 | 5.092 | 3.9e-7 | 0.795 | 2.884 | 2.032 |
+| 8 | 5.091 | 2.6e-5 | 5.092 | 3.0e-7 | 0.829 | 2.918 | 2.032 |
+| 9 | 5.091 | 3.2e-5 | 5.092 | 3.5e-7 | 0.859 | 2.949 | 2.032 |
+| 10 | 5.092 | 2.6e-5 | 5.092 | 3.3e-7 | 0.887 | 2.977 | 2.032 |
 
-After the step the reverse charge per cycle is 1.3 to 1.9 pC on the high side and 15 to 37 fC on the low side. `build/runs/step.md` gives every charge to six digits.
+After the step the reverse charge per cycle is 1.3 to 1.7 pC on the high side and 15 to 38 fC on the low side. `build/runs/step.md` gives every charge to six digits.
 
 | Figure, ten cycles after the step | Value |
 |---|---|
-| worst reverse share, high side | 3.65e-5 % |
-| worst reverse share, low side | 6.77e-7 % |
-| least VAUX - VOUT | 0.494 V (cycle 1) |
-| highest VAUX | 2.995 V (cycle 10) |
+| worst reverse share, high side | 3.43e-5 % |
+| worst reverse share, low side | 6.90e-7 % |
+| least VAUX - VOUT | 0.469 V (cycle 1) |
+| highest VAUX | 2.977 V (cycle 10) |
 
-VOUT follows the step within its first cycle, from 1.655 to 2.014 V, while VAUX rises by only 0.06 V, so the headroom falls from 0.80 V to its least value of 0.49 V. That is still above the 0.3 V budget, and it grows in every cycle after. VAUX is still rising by about 27 mV a cycle at the end of the run, so the highest VAUX here is not the settled rail at 1.1 V peak, which the aux_max row covers.
+The three cycles before the step repeat to within 0.2 mV of VOUT, so the model's precharge starts the run at its steady state. VOUT follows the step within its first cycle, from 1.656 to 2.013 V, while VAUX rises by only 0.06 V, so the headroom falls from 0.78 V to its least value of 0.47 V. That is still above the 0.3 V budget, and it grows in every cycle after. VAUX is still rising by about 28 mV a cycle at the end of the run, so the highest VAUX here is not the settled rail at 1.1 V peak, which the aux_max row covers. The earlier run on revision 0446d60, with the seven-PMOS clamp and the closed-form precharge, gave a least headroom of 0.494 V and a highest VAUX of 2.995 V.
 
 ## Crossings of the specification's ranges
 
@@ -336,4 +337,3 @@ PCE stays within 0.1 pp and the highest VAUX within 10 mV of the plain run, so t
 | the model reads the highest rail up to 27 mV low and the 50 Hz reverse share about a third low | model-check, CI | stated in the datasheet's limits of the models |
 | VAUX has not settled ten cycles after the step | step | the highest VAUX after the step is a lower bound |
 | the highest rail at 70 C passes the 3.2 V aim (3.250 V at ff, open) | clamp | the 3.3 V rows are met; listed as clamp_rail_aim in `signoff/pending` |
-| r1-ff and step were made with the seven-PMOS clamp | r1-ff, step | not repeated; listed as records_old_clamp in `signoff/pending` |

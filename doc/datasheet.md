@@ -174,15 +174,15 @@ One steady cycle at tt, 1.0 V peak, 10 Hz and 40 kOhm, the last of the ten cycle
 
 ![PCE of the model against load at 10 Hz and against frequency at 40 kOhm, with the transistor checks](pce_sweep.png)
 
-PCE of the model against load and frequency (make model-sweep), with the transistors at two of its points (make model-check).
+PCE of the model against load and frequency (make model-sweep, revisions 4d00165 and 55de5df), with the transistors at two of its points (make model-check, revision 9a3e382).
 
 ![Highest VAUX of the model against load and against temperature, with the 3.3 V rating](vaux_sweep.png)
 
-Highest VAUX of the model against load at 10 Hz (make model-sweep) and against temperature at 1.1 V peak and 50 Hz (make model-temperature), with the transistors at the model's highest point (make model-check). The red line is the 3.3 V rating.
+Highest VAUX of the model against load at 10 Hz (make model-sweep) and against temperature at 1.1 V peak and 50 Hz (make model-temperature, revision 55de5df), with the transistors at the model's highest point (make model-check, revision 9a3e382). The red line is the 3.3 V rating.
 
 ![Turn-off thresholds of 300 mismatch samples at ss and ff](threshold_histogram.png)
 
-Turn-off thresholds of 300 mismatch samples of each comparator at ss and ff, two rails each, on the transistors with the extracted core (make r3).
+Turn-off thresholds of 300 mismatch samples of each comparator at ss and ff, two rails each, on the transistors with the extracted core (make r3, revision 44f937d).
 
 ![Cold start at ss, 0 C and 0.9 V peak](cold_start.png)
 
