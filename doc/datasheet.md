@@ -63,7 +63,7 @@ The corners pair the process with the temperature and the harvester's peak: tt a
 
 ## Electrical characteristics
 
-The conditions are those above, at 10 Hz with 40 kOhm, unless a row says otherwise. Typ is the tt corner. Min and max are taken over tt, ss and ff, each at its own peak, and a row that names other points gives them in its conditions. Transistors means ngspice on the PDK's models with the hs_diode core extracted from its layout and the pump, bias and ls_diode from their schematics. Model means the Verilog-A model with the parameters characterised at the same corner. Every figure of the transistors and of the model at the corners comes from the CI run of revision dc82bec (`bash .ci/run` on a clean clone, 24 min, SIGNOFF PASS for both configurations). The other runs are listed under Runs.
+The conditions are those above, at 10 Hz with 40 kOhm, unless a row says otherwise. Typ is the tt corner. Min and max are taken over tt, ss and ff, each at its own peak, and a row that names other points gives them in its conditions. Transistors means ngspice on the PDK's models with the hs_diode core extracted from its layout and the pump, bias and ls_diode from their schematics. Model means the Verilog-A model with the parameters characterised at the same corner. Every figure of the transistors and of the model at the corners comes from the CI run of revision dc82bec (`bash .ci/run` on a clean clone, 24 min, SIGNOFF PASS for both configurations). The CI run of revision b48d144, which adds the planted COMP_1 fault and the records, printed the same values (21 min, SIGNOFF PASS, both planted faults caught). The other runs are listed under Runs.
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Source | Run |
 |---|---|---|---|---|---|---|---|
@@ -153,8 +153,6 @@ From all nodes at zero, the body diodes of the two switches form a passive doubl
 
 The high side pauses while VOUT is above VCTL. COMP_1 reads VOUT only up to about 0.2 V above its supply, so an input-range hold keeps its output low there, the PMOS switch stays open and its body diode conducts, as it does before READY. This happens early in a start, and whenever the output runs ahead of the pump, until the pump has lifted VAUX again. The low side has no such pause.
 
-Above its trip the clamp shunts the pump's surplus to VSS. At the ff corner and at 1.1 V peak the rail sits on the trip, so the surplus is lost there and grows with frequency. This is why PCE falls with frequency at 70 C (see the sweeps), and the transistors confirm it at ff and 50 Hz.
-
 ## Limits of the models
 
 The figures above come from ngspice with the PDK's models. hs_diode is simulated from its extracted layout, and the pump, bias and ls_diode from their schematics with estimated wire loads, because only the hs_diode core is drawn.
@@ -166,6 +164,7 @@ The figures above come from ngspice with the PDK's models. hs_diode is simulated
 - The model's comparator is one first-order lag fitted on ramps of 15 and 75 mV/ms. Where the anode-cathode voltage falls faster or slower than that, its turn-off point is extrapolated, and its reverse charge at ss and 50 Hz reads about a third lower than the transistors'.
 - The model's off-state switch conductance is 1 pS, which sets a floor of about 2e-6 % on its reverse shares.
 - The model holds 10 pF from VIN to VSS so that its runs do not stop while both switches are open. The real pin carries far more.
+
 ## Typical curves
 
 ![One steady cycle at tt: VIN, VMID, VOUT and VAUX, the switch gates, and the switch currents at the VOUT and PGND pins](steady_cycle.png)
