@@ -50,7 +50,7 @@ def settle(header, netlist, vdd, folder):
     """The model's steady state at the lower peak and the idle state of the IP, as the steady bench takes them."""
     taken = characterise.characterise(header, netlist, vdd, folder)
     osdi = run.compile_model(folder)
-    temp = float(os.environ.get("SIGNOFF_TEMP", "27"))
+    temp = characterise.header_temperature(header)
     state, _, _ = run.steady_state(osdi, taken.params, vdd, FREQUENCY, steady.LOAD_OHMS, folder, temp=temp)
     return state, taken.idle_state
 

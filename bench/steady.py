@@ -230,7 +230,6 @@ def main():
         header = os.environ["SIGNOFF_HEADER"]
         netlist = os.environ["SIGNOFF_NETLIST"]
         vdd = float(os.environ["SIGNOFF_VDD"])
-        temp = float(os.environ.get("SIGNOFF_TEMP", "27"))
         folder = Path(os.environ.get("SIGNOFF_DIR", "."))
         open_output = float(os.environ.get("SIGNOFF_OPEN", "0") or 0) > 0.5
         # a frequency setting runs that frequency alone
@@ -246,6 +245,8 @@ def main():
 
     try:
         use_gate_names(netlist)
+        # the model runs at the temperature of the corner's own simulations
+        temp = characterise.header_temperature(header)
         taken = characterise.characterise(header, netlist, vdd, folder)
         print(f"characterisation_cpu_s = {taken.cpu_s:.6g}")
         osdi = run.compile_model(folder)

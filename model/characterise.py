@@ -39,6 +39,8 @@ COMPARATOR_STEPS = (2e-6, 1.5e-6, 1e-6)
 RON_CURRENT = 0.4e-3
 RON_WINDOW = (2.7e-3, 3e-3)
 RON_STEPS = (2e-6, 1.5e-6, 1e-6)
+# a body diode drops 0.5 V or more at 0.4 mA, a closed switch a few tens of mV
+RON_CLOSED_DROP = 0.2
 
 IDLE_RAIL_MAX = 3.0
 # the clamp's reference takes over 50 ms to start at ss and 0 C, so the idle run is long and coarse
@@ -212,6 +214,16 @@ def comparator_ramp():
     return points, {"rise": rise, "slow": slow, "fast": fast}
 
 
+def rail_block(rail):
+    """The rail source behind 10 Ohm, the board's reservoir, and VCTL taken from it through 10 Ohm."""
+    # the reservoir's series resistance keeps ngspice past the driver edges
+    return f"""vrail rail 0 pwl(0 0 100u {rail:.6f})
+rvaux rail vaux 10
+cres vaux reservoir_esr 470n
+rres reservoir_esr 0 0.1
+rvctl vaux vctl 10"""
+
+
 def comparator_deck(side, header, netlist, vout_level, rail, gate, step):
     points, ramps = comparator_ramp()
     if side == "hs":
@@ -241,12 +253,7 @@ xdut vin pgnd vaux vctl 0 ib ready ls_diode"""
 .include {netlist}
 
 * rails and bias
-vrail rail 0 pwl(0 0 100u {rail:.6f})
-rvaux rail vaux 10
-* the reservoir's series resistance keeps ngspice past the driver edges
-cres vaux reservoir_esr 470n
-rres reservoir_esr 0 0.1
-rvctl vaux vctl 10
+{rail_block(rail)}
 {block}
 
 .option abstol=1e-11 vntol=1e-5
@@ -342,11 +349,7 @@ def ron_deck(header, netlist, vout_level, rail, step):
 .include {netlist}
 
 * rails and bias
-vrail rail 0 pwl(0 0 100u {rail:.6f})
-rvaux rail vaux 10
-cres vaux reservoir_esr 470n
-rres reservoir_esr 0 0.1
-rvctl vaux vctl 10
+{rail_block(rail)}
 xbias vctl 0 ib1 ib2 ready bias
 
 * high side
@@ -383,9 +386,16 @@ def on_resistance(runs, header, netlist, vout_level, rail):
     columns = read_wrdata(runs.folder / "ron.txt", ["v(vin_hs)", "v(vout)", "v(vin_ls)", "v(pgnd)"])
     # READY rises after about 1.2 ms at ss and 0 C
     cut = window(columns, *RON_WINDOW)
-    high = mean(cut["time"], cut["v(vin_hs)"] - cut["v(vout)"]) / RON_CURRENT
-    low = mean(cut["time"], cut["v(pgnd)"] - cut["v(vin_ls)"]) / RON_CURRENT
-    return {"ron_hs": high, "ron_ls": low}
+    return switch_resistances({"hs": mean(cut["time"], cut["v(vin_hs)"] - cut["v(vout)"]),
+                               "ls": mean(cut["time"], cut["v(pgnd)"] - cut["v(vin_ls)"])})
+
+
+def switch_resistances(drops):
+    """R_on of each side from its forward drop at the test current; a drop that only a body diode gives fails."""
+    for side, drop in drops.items():
+        if not 0 < drop < RON_CLOSED_DROP:
+            raise CharacterisationError(f"the {side} switch drops {1e3 * drop:.1f} mV at 0.4 mA, so it is not closed")
+    return {f"ron_{side}": drop / RON_CURRENT for side, drop in drops.items()}
 
 
 # pump diode
@@ -406,10 +416,10 @@ def diode_deck(header, netlist):
 * forward: P2 and P3 follow P1 from their own source, so only the first diode carries the drawn current
 {newline.join(forward)}
 
-* reverse: P2 and P3 held with P1, so the second diode has no bias
+* reverse: P2, P3 and VAUX held with P1 from their own source, so no other diode is biased
 vreverse p1_r 0 {DIODE_REVERSE:g}
 vfollow follow_r 0 {DIODE_REVERSE:g}
-xreverse 0 p1_r follow_r follow_r 0 0 pump
+xreverse 0 p1_r follow_r follow_r follow_r 0 pump
 
 .control
 set num_threads=1

@@ -34,6 +34,7 @@ RAMP_HIGH = 0.08
 RAMP_START = 0.04
 RAMP_LOW = -0.04
 RAMP_STEP = 2e-6
+RAMP_SAVED = ["v(vin)", "v(vout)", "v(pgnd)", "i(vout_source)", "i(vpgnd_source)"]
 
 
 def compile_model(folder, source=None):
@@ -62,14 +63,27 @@ def model_card(params):
 
 def initial_guess(params, vdd, output_load):
     """A rough start: the doubler near 1.7 vdd and the pump from its stage equations."""
-    drop = params.get("vd_pump", 0.22)
+    drop = params["vd_pump"]
     # with the output open, a start below the peaks lets the switches close and charge it up to them
     output = 1.9 * vdd if output_load is None else 1.7 * vdd
     middle = output / 2
     store = output - 2 * drop
-    rail = min(2 * output - 4 * drop, params.get("vtrip_clamp", 3.18) - 0.05)
+    rail = min(2 * output - 4 * drop, params["vtrip_clamp"] - 0.05)
     return {"vout": output, "vmid": middle, "vin": middle, "vaux": rail,
             "p1": middle - drop, "p2": store, "p3": middle + store - drop}
+
+
+def control(osdi, step, stop, path, saved):
+    """The .control block of a model run: the compiled model loaded, one transient, the saved signals written."""
+    return f""".control
+set num_threads=1
+pre_osdi {osdi}
+set wr_singlescale
+set wr_vecnames
+option numdgt=9
+tran {step} {stop} 0 {step}
+wrdata {path} {' '.join(saved)}
+.endc"""
 
 
 def steady_deck(osdi, params, vdd, frequency, output_load, state, cycles, temp, steps=STEPS_PER_CYCLE[0]):
@@ -87,15 +101,7 @@ nrect vin vout_ip 0 pgnd_ip vaux vctl_ip p1 p2 p3 rect
 .option reltol={RELTOL:g} method=gear
 .ic {start}
 
-.control
-set num_threads=1
-pre_osdi {osdi}
-set wr_singlescale
-set wr_vecnames
-option numdgt=9
-tran {step:.6g} {stop:.9g} 0 {step:.6g}
-wrdata chunk.txt {' '.join(BOARD)}
-.endc
+{control(osdi, f"{step:.6g}", f"{stop:.9g}", "chunk.txt", BOARD)}
 .end
 """
 
@@ -215,15 +221,7 @@ nrect vin vout 0 pgnd vaux vaux p1 p2 p3 rect
 
 .temp {temp:g}
 
-.control
-set num_threads=1
-pre_osdi {osdi}
-set wr_singlescale
-set wr_vecnames
-option numdgt=9
-tran {RAMP_STEP:.3g} {stop:.9g} 0 {RAMP_STEP:.3g}
-wrdata ramp.txt v(vin) v(vout) v(pgnd) i(vout_source) i(vpgnd_source)
-.endc
+{control(osdi, f"{RAMP_STEP:.3g}", f"{stop:.9g}", "ramp.txt", RAMP_SAVED)}
 .end
 """
 
@@ -252,7 +250,7 @@ def threshold_ramp(osdi, params, side, vout_level, rail, folder=Path("."), slope
     folder = Path(folder)
     name = f"model_threshold_{side}"
     run_ngspice(ramp_deck(osdi, params, side, vout_level, rail, slope, temp), name, folder)
-    columns = read_wrdata(folder / "ramp.txt", ["v(vin)", "v(vout)", "v(pgnd)", "i(vout_source)", "i(vpgnd_source)"])
+    columns = read_wrdata(folder / "ramp.txt", RAMP_SAVED)
     if side == "hs":
         vak = columns["v(vin)"] - columns["v(vout)"]
         current = columns["i(vout_source)"]

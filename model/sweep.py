@@ -58,7 +58,6 @@ def main():
         header = os.environ["SIGNOFF_HEADER"]
         netlist = os.environ["SIGNOFF_NETLIST"]
         vdd = float(os.environ["SIGNOFF_VDD"])
-        temp = float(os.environ.get("SIGNOFF_TEMP", "27"))
         folder = Path(os.environ.get("SIGNOFF_DIR", "."))
         kind = sys.argv[1] if len(sys.argv) > 1 else "load_frequency"
         if kind not in ("load_frequency", "temperature"):
@@ -68,6 +67,7 @@ def main():
         return 2
 
     try:
+        temp = characterise.header_temperature(header)
         taken = characterise.characterise(header, netlist, vdd, folder)
         osdi = run.compile_model(folder)
     except (SimulationError, WaveformError, OSError) as error:

@@ -154,3 +154,19 @@ def test_any_other_failure_is_not_tried_again(tmp_path, monkeypatch):
     monkeypatch.setattr(characterise, "run_ngspice", run)
     with pytest.raises(characterise.SimulationError):
         characterise.Runs(tmp_path).retried("ron", lambda step: "", (2e-6, 1e-6))
+
+
+def test_switch_resistance_from_drop():
+    found = characterise.switch_resistances({"hs": 0.0265, "ls": 0.0224})
+    assert found["ron_hs"] == pytest.approx(66.25)
+    assert found["ron_ls"] == pytest.approx(56.0)
+
+
+def test_switch_on_its_body_diode_fails():
+    with pytest.raises(characterise.CharacterisationError):
+        characterise.switch_resistances({"hs": 0.0265, "ls": 0.55})
+
+
+def test_switch_drop_of_the_wrong_sign_fails():
+    with pytest.raises(characterise.CharacterisationError):
+        characterise.switch_resistances({"hs": -0.0265, "ls": 0.0224})
