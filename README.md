@@ -50,7 +50,7 @@ The high side pauses while VOUT is above VCTL. COMP_1 reads VOUT only up to abou
 
 The full datasheet, with the model, its sweeps, the pictures and the source and run of every figure, is doc/datasheet.md.
 
-The hs_diode core (COMP_1, its filter and driver, and the PMOS switch) is drawn by layout/hs_diode.tcl, a Magic script, in 14,960 um2 (doc/hs_diode_layout.png). It passes the kit's DRC and matches its schematic in LVS (SIGNOFF PASS for signoff/hs_diode.toml). The transistor figures below come from the extracted hs_diode core with the pump (and its clamp), bias and ls_diode on the schematic, except the low-side threshold and clamp-bench rows, which concern those blocks alone on the schematic. The model figures come from the Verilog-A model with the parameters that the same run characterised at that corner. Each was printed by `signoff run` in `bash .ci/run` on a clean clone of revision dc82bec, which ended in SIGNOFF PASS for both configurations. The CI run of b48d144 printed the same values, in 21 min 16 s on an otherwise idle machine, and caught both planted faults in circuits (the bias start-up leg by bias_start, the COMP_1 ratio by model_threshold_hs). Steady figures are measured over the last two of ten cycles at 10 Hz and 40 kOhm unless the row says otherwise.
+The hs_diode core (COMP_1, its filter and driver, and the PMOS switch) is drawn by layout/hs_diode.tcl, a Magic script, in 14,960 um2 (doc/hs_diode_layout.png). It passes the kit's DRC and matches its schematic in LVS (SIGNOFF PASS for signoff/hs_diode.toml). The transistor figures below come from the extracted hs_diode core with the pump (and its clamp), bias and ls_diode on the schematic, except the low-side threshold and clamp-bench rows, which concern those blocks alone on the schematic. The model figures come from the Verilog-A model with the parameters that the same run characterised at that corner. Each was printed by `signoff run` in `bash .ci/run` on a clean clone of revision dc82bec, which ended in SIGNOFF PASS for both configurations. The CI run of b48d144 printed the same values, in 21 min 16 s on an otherwise idle machine, and caught both planted faults in circuits (the bias start-up leg by bias_start, the COMP_1 ratio by model_threshold_hs). The CI run of 3841ba9 (22 min 4 s, SIGNOFF PASS) printed the same values at tt and ff, and values at ss that differ by at most 0.007 pp (the 50 Hz reverse share, now 0.903% and 0.490%), after a change to the pump diode's characterisation run. Steady figures are measured over the last two of ten cycles at 10 Hz and 40 kOhm unless the row says otherwise.
 
 | Figure | Limit | tt, 27 C, 1.0 V | ss, 0 C, 0.9 V | ff, 70 C, 1.1 V | Model (tt / ss / ff) |
 |---|---|---|---|---|---|

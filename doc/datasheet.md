@@ -63,7 +63,7 @@ The corners pair the process with the temperature and the harvester's peak: tt a
 
 ## Electrical characteristics
 
-The conditions are those above, at 10 Hz with 40 kOhm, unless a row says otherwise. Typ is the tt corner. Min and max are taken over tt, ss and ff, each at its own peak, and a row that names other points gives them in its conditions. Transistors means ngspice on the PDK's models with the hs_diode core extracted from its layout and the pump, bias and ls_diode from their schematics. Model means the Verilog-A model with the parameters characterised at the same corner. Every figure of the transistors and of the model at the corners comes from the CI run of revision dc82bec (`bash .ci/run` on a clean clone, 24 min, SIGNOFF PASS for both configurations). The CI run of revision b48d144, which adds the planted COMP_1 fault and the records, printed the same values (21 min, SIGNOFF PASS, both planted faults caught). The other runs are listed under Runs.
+The conditions are those above, at 10 Hz with 40 kOhm, unless a row says otherwise. Typ is the tt corner. Min and max are taken over tt, ss and ff, each at its own peak, and a row that names other points gives them in its conditions. Transistors means ngspice on the PDK's models with the hs_diode core extracted from its layout and the pump, bias and ls_diode from their schematics. Model means the Verilog-A model with the parameters characterised at the same corner. Every figure of the transistors and of the model at the corners comes from the CI run of revision dc82bec (`bash .ci/run` on a clean clone, 24 min, SIGNOFF PASS for both configurations). The CI run of revision b48d144, which adds the planted COMP_1 fault and the records, printed the same values (21 min, SIGNOFF PASS, both planted faults caught). In revision 3841ba9 the pump diode's reverse run holds VAUX with P1, which moved ir_pump at ss from 0.881 to 0.884 nA and with it the model's precharge by 0.6 mV. Its CI run (22 min, SIGNOFF PASS) printed the same values at tt and ff. At ss, PCE moved by 0.0002 pp and the highest VAUX at 1.1 V by 0.06 mV. The 50 Hz reverse shares at ss and 1.1 V moved to 0.903% (high side) and 0.490% (low side). The other runs are listed under Runs.
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Source | Run |
 |---|---|---|---|---|---|---|---|
