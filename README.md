@@ -2,7 +2,7 @@
 
 icerect is an active voltage-doubler rectifier for electromagnetic vibration harvesters, built as hard IP on IHP SG13G2 with sg13_hv devices only. It takes the coil of a harvester (0.9 to 1.1 V peak, 10 to 50 Hz) and charges a split output capacitor for the microcontroller of a battery-less sensor node. It needs no supply of its own: a two-stage Dickson pump builds its auxiliary rail from the coil pin.
 
-Two active diodes take the place of the diodes of a voltage doubler. Each is a comparator whose input pair is unbalanced by a ratio of unit fingers, so its switch opens just before the forward voltage reaches zero. At 10 Hz the offset keeps the turn-off threshold of every mismatch sample above zero. The comparator's lag lowers the threshold as the forward voltage falls faster, so at 1.1 V peak and 50 Hz the switch opens after zero and part of the forward charge flows back (0.90% on the high side and 0.49% on the low side at ss, 0 C, nominal sample, in the CI run of revision 3841ba9). The control (bias and both comparators) runs on about 110 nA. While a switch is open, a unit of the bias mirror is added to its comparator's first stage, which raises the turn-on threshold to 30 to 40 mV and leaves the turn-off threshold in place, so the open coil cannot close the switch again just after turn-off.
+Two active diodes take the place of the diodes of a voltage doubler. Each is a comparator whose input pair is unbalanced by a ratio of unit fingers, so its switch opens just before the forward voltage reaches zero. At 10 Hz the offset keeps the turn-off threshold of every mismatch sample simulated above zero (30 samples a corner in CI, 300 at ss and ff in make r3 on revision 44f937d). The comparator's lag lowers the threshold as the forward voltage falls faster, so at ss, 0 C, 1.1 V peak and 50 Hz both switches open after zero and part of the forward charge flows back (0.90% on the high side and 0.49% on the low side, nominal sample, in the CI run of revision 3841ba9). In the same run, at the same peak and frequency, the high side returns 0.030% at tt, and the other shares at tt and ff are 0.00022% or less. The control (bias and both comparators) runs on about 110 nA. While a switch is open, a unit of the bias mirror is added to its comparator's first stage, which raises the turn-on threshold to 30 to 40 mV and leaves the turn-off threshold in place, so the open coil cannot close the switch again just after turn-off.
 
 The pump's rail is held below 3.3 V by a shunt clamp with its own bandgap reference. Five equal PMOS in their own wells divide VAUX, an amplifier compares 2/5 of it with the reference, and an NMOS shunt to VSS takes the surplus above a trip of 3.14 to 3.22 V over process and temperature. The clamp draws 14 to 37 nA below its trip and needs no bias from the rest of the IP.
 

@@ -2,7 +2,7 @@
 
 icerect is an active voltage-doubler rectifier for electromagnetic vibration harvesters, delivered as hard IP on IHP SG13G2 with sg13_hv devices only. It takes the coil of a harvester (0.9 to 1.1 V peak, 10 to 50 Hz) and charges the split output capacitor of a battery-less sensor node. The IP has no supply pin. A two-stage Dickson pump builds its auxiliary rail from the coil pin, and a shunt clamp with its own bandgap reference keeps that rail below 3.3 V.
 
-Each of the doubler's two diodes is an active diode: a comparator drives a power switch, and the comparator's input pair is unbalanced by a ratio of unit fingers (5 to 7), so the switch opens just before the forward voltage reaches zero. At 10 Hz the offset keeps the turn-off threshold of every mismatch sample above zero. The comparator's lag lowers the threshold as the forward voltage falls faster, so at 1.1 V peak and 50 Hz the switch opens after zero and part of the forward charge flows back (0.90% on the high side and 0.49% on the low side at ss, 0 C, nominal sample, in the CI run of revision 3841ba9). The bias and both comparators run on about 110 nA.
+Each of the doubler's two diodes is an active diode: a comparator drives a power switch, and the comparator's input pair is unbalanced by a ratio of unit fingers (5 to 7), so the switch opens just before the forward voltage reaches zero. At 10 Hz the offset keeps the turn-off threshold of every mismatch sample simulated above zero (30 samples a corner in CI, 300 at ss and ff in make r3 on revision 44f937d). The comparator's lag lowers the threshold as the forward voltage falls faster, so at ss, 0 C, 1.1 V peak and 50 Hz both switches open after zero and part of the forward charge flows back (0.90% on the high side and 0.49% on the low side, nominal sample, in the CI run of revision 3841ba9). In the same run, at the same peak and frequency, the high side returns 0.030% at tt, and the other shares at tt and ff are 0.00022% or less. The bias and both comparators run on about 110 nA.
 
 ## Block diagram
 
